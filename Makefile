@@ -1,0 +1,27 @@
+# sram16x16 build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists cosim test signoff check clean
+
+all: netlists cosim
+
+netlists:
+	$(PYTHON) tools/gen_netlists.py --check
+
+-include mk/cosim.mk
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+* sram16x16 retention current, asleep at the retention supply
+.include $ROOT/circuits/sram_array.sp
+.include $ROOT/circuits/sram16x16.sp
+.include $ROOT/benches/retention_nodeset.inc
+
+* supplies
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+vhigh vddh 0 {vddh}
+
+* always-on controls: sleep and hold asserted, everything else low
+vasleep asleep_src 0 {vddh}
+vawake awake_src 0 0
+xbuf_on asleep_src 0 0 vddh vddh on sky130_fd_sc_hd__buf_2
+xbuf_off awake_src 0 0 vddh vddh off sky130_fd_sc_hd__buf_2
+
+xmacro off off off off
++ off off off off off off off off off off off off off off off off
++ off off off off off on on
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vdd 0 sram16x16
+
+* output load
+cdout0 dout0 0 20f
+cdout1 dout1 0 20f
+cdout2 dout2 0 20f
+cdout3 dout3 0 20f
+cdout4 dout4 0 20f
+cdout5 dout5 0 20f
+cdout6 dout6 0 20f
+cdout7 dout7 0 20f
+cdout8 dout8 0 20f
+cdout9 dout9 0 20f
+cdout10 dout10 0 20f
+cdout11 dout11 0 20f
+cdout12 dout12 0 20f
+cdout13 dout13 0 20f
+cdout14 dout14 0 20f
+cdout15 dout15 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save vsupply#branch
+tran 50n 20u
+let i_vdd = -vsupply#branch
+wrdata retention.txt i_vdd
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements on sram16x16 testbench waveforms."""
