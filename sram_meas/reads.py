@@ -7,6 +7,7 @@ the end of the window; it is valid from the last time it was outside 10% of vdd 
 
 import argparse
 import dataclasses
+import pathlib
 import sys
 
 import numpy as np
@@ -105,19 +106,44 @@ def supply_check(waves, vddh_threshold=0.9, margin=0.02):
         raise wrdata.WaveformError(f"{waves.path}: vdd was never lowered")
 
 
+def planned_reads(ops_path):
+    count = 0
+    for line in pathlib.Path(ops_path).read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words and words[0] == "read":
+            count += 1
+    if count == 0:
+        raise wrdata.WaveformError(f"{ops_path}: no read planned")
+    return count
+
+
+def run_check(waves, reads, ops_path, vddh_threshold=0.9):
+    """The driver finished every operation, no control was ever unknown, and every planned read ran."""
+    if waves["done"][-1] < vddh_threshold:
+        raise wrdata.WaveformError(f"{waves.path}: the operations did not finish within the run")
+    if np.any(waves["unknown"] > vddh_threshold):
+        raise wrdata.WaveformError(f"{waves.path}: a sequencer output was unknown")
+    planned = planned_reads(ops_path)
+    if len(reads) != planned:
+        raise wrdata.WaveformError(f"{waves.path}: {len(reads)} reads ran, {planned} planned")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bit_errors and t_access_ns of a macro testbench run")
     parser.add_argument("waveform")
+    parser.add_argument("--ops", help="operations file of the run: every planned read must be there")
     parser.add_argument("--wake", action="store_true", help="check the supply against asleep and print t_wake_ns")
     args = parser.parse_args(argv)
     try:
         waves = wrdata.load(args.waveform)
         reads = evaluate(waves)
+        if args.ops:
+            run_check(waves, reads, args.ops)
         wake = None
         if args.wake:
             supply_check(waves)
             wake = wake_time(waves, reads)
-    except wrdata.WaveformError as error:
+    except (wrdata.WaveformError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"reads = {len(reads)}")

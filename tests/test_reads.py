@@ -133,3 +133,36 @@ def test_missing_file_and_signal_fail(tmp_path, capsys):
     path = write(tmp_path / "short.txt", {"time": np.arange(4) * STEP, "v(strobe)": np.zeros(4)})
     assert reads.main([str(path)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def with_run_status(path, done=1.8, unknown=0.0):
+    waves = wrdata.load(path)
+    columns = dict(waves.columns)
+    columns["v(done)"] = np.full_like(waves.time, 0.0)
+    columns["v(done)"][-5:] = done
+    columns["v(unknown)"] = np.full_like(waves.time, unknown)
+    return write(path, columns)
+
+
+def test_run_check_counts_planned_reads(tmp_path, capsys):
+    path = with_run_status(macro_run(tmp_path))
+    ops = tmp_path / "one.ops"
+    ops.write_text("# one word\nwrite 3 a5c3\nread 3\n")
+    assert reads.main([str(path), "--ops", str(ops)]) == 0
+    ops.write_text("write 3 a5c3\nread 3\nread 3 # the second read never ran\n")
+    assert reads.main([str(path), "--ops", str(ops)]) == 1
+    assert "1 reads ran, 2 planned" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("done, unknown, message", [(0.0, 0.0, "did not finish"), (1.8, 1.8, "unknown")])
+def test_run_check_fails_an_unfinished_or_unknown_run(tmp_path, capsys, done, unknown, message):
+    path = with_run_status(macro_run(tmp_path), done=done, unknown=unknown)
+    ops = tmp_path / "one.ops"
+    ops.write_text("read 3\n")
+    assert reads.main([str(path), "--ops", str(ops)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_missing_ops_file_fails(tmp_path):
+    path = with_run_status(macro_run(tmp_path))
+    assert reads.main([str(path), "--ops", str(tmp_path / "none.ops")]) == 1

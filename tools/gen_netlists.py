@@ -41,8 +41,11 @@ def macro_netlist():
         lines.append(f"xld_addr{index} addr{index} a{index} vddp vss level_down")
     for column in range(COLUMNS):
         lines.append(f"xld_din{column} din{column} d{column} vddp vss level_down")
+    # enables drive 16 rows or columns, so their level-downs are wider
+    strength = {"rwl_en": 8, "wwl_en": 8, "float_en": 8, "precharge_b": 4, "latch_en": 4}
     for name in CONTROLS:
-        lines.append(f"xld_{name} {name} {name}_l vddp vss level_down")
+        size = strength[name]
+        lines.append(f"xld_{name} {name} {name}_l vddp vss level_down wp={size} wn={size}")
     lines.append("xld_sleep sleep sleep_l vdd vss level_down")
     lines.append("xld_hold hold hold_l vdd vss level_down")
 
@@ -81,6 +84,42 @@ def retention_nodesets(level):
     return "\n".join(lines) + "\n"
 
 
+DRIVER_OUTPUTS = ([f"addr{index}" for index in reversed(range(4))]
+                  + [f"din{column}" for column in reversed(range(COLUMNS))]
+                  + CONTROLS + ["sleep", "hold", "ready", "asleep", "strobe", "write_strobe"]
+                  + [f"expected{column}" for column in reversed(range(COLUMNS))] + ["unknown", "done"])
+MACRO_INPUTS = [f"addr{index}" for index in range(4)] + [f"din{column}" for column in range(COLUMNS)] \
+    + CONTROLS + ["sleep", "hold"]
+
+
+def macro_rig():
+    """Sequencer, tile flops and kit 1.8 V buffers around the macro; the deck adds supply and driver model."""
+    lines = ["* macro_rig: sequencer through d_cosim, kit 1.8 V buffers into the macro, output loads", HEADER,
+             "vhigh vddh 0 {vddh}", "",
+             "* tile clock and reset",
+             "vclk clk 0 pulse(0 {vddh} 31.25n 1n 1n 30.25n 62.5n)",
+             "vreset rst_n 0 pwl(0 0 100n 0 101n {vddh})",
+             "aclock [clk rst_n] [d_clk d_rst_n] clock_in",
+             ".model clock_in adc_bridge in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=10p fall_delay=10p",
+             "", "* sequencer and tile stand-in, ports in module order, buses most significant bit first"]
+    outputs = " ".join(f"d_{name}" for name in DRIVER_OUTPUTS)
+    lines.append(f"adriver [d_clk d_rst_n] [{outputs}] driver")
+    lines += ["", "* tile flops into kit buffers on vddh",
+              ".model flop_out dac_bridge out_low=0 out_high={vddh} out_undef={0.5*vddh} t_rise=200p t_fall=200p"]
+    for name in MACRO_INPUTS:
+        lines.append(f"abridge_{name} [d_{name}] [t_{name}] flop_out")
+        lines.append(f"xbuf_{name} t_{name} 0 0 vddh vddh {name} sky130_fd_sc_hd__buf_2")
+    lines += ["", "* observation bits for the measurements"]
+    for name in DRIVER_OUTPUTS:
+        if name not in MACRO_INPUTS:
+            lines.append(f"abridge_{name} [d_{name}] [{name}] flop_out")
+    lines += ["", "* macro and output loads",
+              f"xmacro {' '.join(MACRO_INPUTS)} {bus('dout', COLUMNS)} vdd 0 sram16x16"]
+    for column in range(COLUMNS):
+        lines.append(f"cload{column} dout{column} 0 20f")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=".", help="project folder to write into")
@@ -89,7 +128,8 @@ def main():
     out = pathlib.Path(args.out)
     stale = []
     outputs = (("circuits/sram_array.sp", array_netlist()), ("circuits/sram16x16.sp", macro_netlist()),
-               ("benches/retention_nodeset.inc", retention_nodesets(0.4)))
+               ("benches/retention_nodeset.inc", retention_nodesets(0.4)),
+               ("benches/macro_rig.inc", macro_rig()))
     for name, text in outputs:
         path = out / name
         if args.check:

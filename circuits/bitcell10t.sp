@@ -1,0 +1,37 @@
+* bitcell10t: 10T sub-threshold cell, 6T core on the row's virtual supply, 4T read buffer on vdd
+.subckt bitcell10t wbl wblb wwl rwl rbl vvdd vdd vss
+
+* storage core
+* Low-Vt devices throughout. In this PDK the low-Vt NMOS is strongest per gate area near
+* L = 0.5 (halo raises Vt at L = 0.15). Pull-ups at L = 1 are weak enough to keep the 0.4 V
+* trip point below 0.3 V at fs_cold and still charge a new high node within the write at
+* ss_cold. Widths are doubled over minimum to cut mismatch in both.
+xm1 q qb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 qb q vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 q qb vvdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4 qb q vvdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* write access
+* Three times the pull-up width, so that a single flipping cell wins against its pull-up
+* while the other cells of the row hold vvdd up through their own bit lines (fs_cold).
+xm5 wbl wwl q vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm6 wblb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* read buffer
+* Low-Vt at L = 0.35 for M7 and M8: the standard-Vt stack sank under 2 nA at ss_cold and
+* never pulled rbl to the sense threshold within the read. M10 stays long to cut the
+* leakage of unread cells into rbl.
+xm7 rbl rwl qbb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm8 qbb qb n10 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm10 n10 rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm9 qbb qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire loads, estimated
+* One cell's share of each line at 0.2 fF/um, for a cell of about 7 um by 5 um.
+cwwl wwl vss 1.4f
+crwl rwl vss 1.4f
+cvvdd vvdd vss 1.4f
+cwbl wbl vss 1f
+cwblb wblb vss 1f
+crbl rbl vss 1f
+.ends bitcell10t

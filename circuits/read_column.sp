@@ -1,0 +1,44 @@
+* read_column: read bit line precharge, keeper, sense inverter, output latch and dout buffer
+.subckt read_column rbl precharge_b latch_en dout vddp vss
+
+* precharge
+* Refills a fully discharged rbl in about 12 ns at ss_cold, well inside P5.
+xprecharge rbl precharge_b vddp vddp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* keeper
+* Standard-Vt on purpose. Unread cells leak well under 1 nA from rbl even at sf_hot, while a
+* low-Vt keeper, even at L = 8, outdrives a standard-Vt read buffer at fs_cold and ss_cold.
+* This one gives 0.05 nA at ss_cold, 0.25 nA at fs_cold and 0.55 nA at sf_hot.
+xkeeper rbl sense vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sense inverter
+* Low-Vt NMOS below L = 0.35 lose most of their current to the reverse short-channel effect
+* (0.23 against 0.84 uA/um at ss_cold), so every NMOS in this block is drawn at 0.35.
+* The 2:1 ratio keeps the trip point 120 mV below vddp at fs_cold, where the PMOS is strong.
+xsense_p sense rbl vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsense_n sense rbl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* latch enable inverse
+xlatch_en_p latch_en_b latch_en vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlatch_en_n latch_en_b latch_en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* transparent while latch_en is high
+xpass_n sense latch_en stored vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpass_p sense latch_en_b stored vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* latch loop, feedback only while latch_en is low
+xforward_p stored_b stored vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xforward_n stored_b stored vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold_p1 hold_p stored_b vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold_p2 stored latch_en hold_p vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold_n2 stored latch_en_b hold_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold_n1 hold_n stored_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* dout buffer
+* Taken from stored_b in two stages so that the sense node sees only the latch. From stored_b
+* to dout into 20 fF takes about 12 ns at ss_cold.
+xdrive_p dout_b stored_b vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdrive_n dout_b stored_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdout_p dout dout_b vddp vddp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdout_n dout dout_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends read_column
