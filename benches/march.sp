@@ -13,11 +13,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vdd sleep asleep strobe done unknown dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10
+save vdd rst_n sleep asleep strobe done unknown dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10
 + dout11 dout12 dout13 dout14 dout15 expected0 expected1 expected2 expected3 expected4 expected5 expected6
 + expected7 expected8 expected9 expected10 expected11 expected12 expected13 expected14 expected15
 tran 5n 9.2u
-wrdata march.txt vdd sleep asleep strobe done unknown dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
+wrdata march.txt vdd rst_n sleep asleep strobe done unknown dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
 + dout9 dout10 dout11 dout12 dout13 dout14 dout15 expected0 expected1 expected2 expected3 expected4 expected5
 + expected6 expected7 expected8 expected9 expected10 expected11 expected12 expected13 expected14 expected15
 .endc

@@ -118,11 +118,15 @@ def planned_reads(ops_path):
 
 
 def run_check(waves, reads, ops_path, vddh_threshold=0.9):
-    """The driver finished every operation, no control was ever unknown, and every planned read ran."""
+    """The driver finished every operation, no control was unknown after reset, and every planned read ran."""
     if waves["done"][-1] < vddh_threshold:
         raise wrdata.WaveformError(f"{waves.path}: the operations did not finish within the run")
-    if np.any(waves["unknown"] > vddh_threshold):
-        raise wrdata.WaveformError(f"{waves.path}: a sequencer output was unknown")
+    released = waves["rst_n"] > vddh_threshold
+    if not released.any():
+        raise wrdata.WaveformError(f"{waves.path}: reset is never released")
+    after_reset = waves.time >= waves.time[np.argmax(released)]
+    if np.any((waves["unknown"] > vddh_threshold) & after_reset):
+        raise wrdata.WaveformError(f"{waves.path}: a sequencer output was unknown after reset")
     planned = planned_reads(ops_path)
     if len(reads) != planned:
         raise wrdata.WaveformError(f"{waves.path}: {len(reads)} reads ran, {planned} planned")

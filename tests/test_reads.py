@@ -140,7 +140,9 @@ def with_run_status(path, done=1.8, unknown=0.0):
     columns = dict(waves.columns)
     columns["v(done)"] = np.full_like(waves.time, 0.0)
     columns["v(done)"][-5:] = done
-    columns["v(unknown)"] = np.full_like(waves.time, unknown)
+    columns["v(rst_n)"] = np.where(waves.time < 50e-9, 0.0, 1.8)
+    # outputs are unknown until the first clock edge in reset, which is allowed
+    columns["v(unknown)"] = np.where(waves.time < 20e-9, 1.8, unknown)
     return write(path, columns)
 
 

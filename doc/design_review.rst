@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second
+set of cases came from a later reading of both. Each case below held for the plan as first written. The fix is in
+the design, and the last column names the bench or test that covers it. Benches are run by ``signoff run
+signoff/sram16x16.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Write of a one into row 15: float_en fell at P4 and wwl at P5, so the cell could not settle within 250 ns
+     - critical
+     - float_en falls at P3 and wwl_en at P4, the restore happens inside P3
+     - write_far (row write_far, every corner and mismatch), control_smoke (row float_before_wwl)
+   * - Standard-Vt PMOS (0.86 V) and a high-Vt periphery header are deep in sub-threshold at 0.6 V, and vddp sags
+       on the precharge refill at ss_cold
+     - critical
+     - low-Vt PMOS on the access and restore paths, a 300 um low-Vt header with 5.4 pF of MIM on vddp, sized on its
+       own bench
+     - periphery_wake (row periphery_wake_time), march (row read_access)
+   * - One kit inverter before each non-inverting level-down inverted every control in the benches
+     - critical
+     - benches drive the macro through sky130_fd_sc_hd__buf_2
+     - macro_rig, function (rows function_tt and function_corners)
+   * - Unread cells leak rbl at hot corners, and rbl floated from P0 to P4 without a keeper
+     - major
+     - precharge held until P1, a keeper on rbl, low-Vt M9 and a long M10
+     - column_read (rows column_lone_one and column_lone_zero), function
+   * - Wake counted 4 phases while vddp needed 300 ns, so ready came before vddp was up
+     - minor
+     - the wake counts 10 phases (625 ns) with hold high
+     - sleep (rows sleep_errors and wake_read), periphery_wake
+   * - Standard-Vt long pull-ups against 0.55 V NMOS left the core without bistability at 0.4 V
+     - critical
+     - low-Vt core, sized on the single-cell butterfly at all five corners
+     - hold_snm (row hold_snm_0v4, 100 samples at each corner)
+   * - The retention bench had no defined cell state, and a decoupling capacitor draining through the header could
+       flatter the mean
+     - major
+     - every storage node is set by nodeset, and the figure is refused unless the last 2 us agree with the 2 us
+       before within 5%
+     - retention (row retention_current), tests/test_retention.py
+   * - CI time on the plan's own per-run figures was at least 36 minutes on 8 cores
+     - major
+     - short block benches, KLU and device bypass in the whole-macro decks
+     - the CI run time, printed by .ci/run
+   * - Mismatch rows without corners ran at typical alone
+     - major
+     - the mismatch rows list all five corners
+     - hold_snm_0v4, hold_snm_0v3, write_far
+   * - The write was budgeted at sf, the easiest write in this PDK
+     - major
+     - the write is sized at fs_cold and ss_cold
+     - write_far at every corner with 30 samples
+   * - A write that changes one bit of a row fails where a whole-row write passes: only that cell discharges the
+       floating vvdd, while the bit lines of the other 15 high nodes feed it
+     - major
+     - access devices three times the pull-up width, and write_far changes a single bit in each direction while
+       the other 15 are rewritten unchanged
+     - write_far (t_write_ns is the slower direction)
+   * - The keeper was sized at fs_hot, and no bench read a lone value against 15 leaking cells at sf_hot
+     - major
+     - standard-Vt keeper checked at every corner with the worst column, and a function pattern in which columns 0
+       to 7 hold a lone one and columns 8 to 15 a lone zero
+     - column_read at every corner, function at every corner
+   * - The tile could not tell when sleep had been entered and the supply could be lowered
+     - major
+     - a registered asleep output, set once sleep is high; the supply may be below 0.6 V only while asleep is set;
+       ready is high only when a request will be taken
+     - sleep (the measurement fails the run if vdd drops while asleep is low)
