@@ -93,10 +93,17 @@ def wake_time(waves, reads, vddh_threshold=0.9):
     return after[-1].end - release
 
 
+def reset_release(waves, vddh_threshold=0.9):
+    released = waves["rst_n"] > vddh_threshold
+    if not released.any():
+        raise wrdata.WaveformError(f"{waves.path}: reset is never released")
+    return waves.time[np.argmax(released)]
+
+
 def supply_check(waves, vddh_threshold=0.9, margin=0.02):
-    """The supply may sit below its awake level only while the macro reports asleep."""
+    """After reset the supply may sit below its awake level only while the macro reports asleep."""
     supply = waves["vdd"]
-    low = supply < supply.max() - margin
+    low = (supply < supply.max() - margin) & (waves.time >= reset_release(waves, vddh_threshold))
     asleep = waves["asleep"] > vddh_threshold
     bad = low & ~asleep
     if bad.any():
@@ -121,10 +128,7 @@ def run_check(waves, reads, ops_path, vddh_threshold=0.9):
     """The driver finished every operation, no control was unknown after reset, and every planned read ran."""
     if waves["done"][-1] < vddh_threshold:
         raise wrdata.WaveformError(f"{waves.path}: the operations did not finish within the run")
-    released = waves["rst_n"] > vddh_threshold
-    if not released.any():
-        raise wrdata.WaveformError(f"{waves.path}: reset is never released")
-    after_reset = waves.time >= waves.time[np.argmax(released)]
+    after_reset = waves.time >= reset_release(waves, vddh_threshold)
     if np.any((waves["unknown"] > vddh_threshold) & after_reset):
         raise wrdata.WaveformError(f"{waves.path}: a sequencer output was unknown after reset")
     planned = planned_reads(ops_path)

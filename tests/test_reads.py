@@ -86,7 +86,10 @@ def test_falling_data_is_timed_to_the_low_rail(tmp_path):
 def sleep_run(tmp_path, lower_at, asleep_from, first_word_wrong=False):
     time = np.arange(0, 3000e-9, STEP)
     columns = {"time": time}
+    columns["v(rst_n)"] = np.where(time < 100e-9, 0.0, 1.8)
+    # the supply ramps up during reset, before the rules apply
     columns["v(vdd)"] = np.where((time > lower_at) & (time < 1200e-9), 0.4, VDD)
+    columns["v(vdd)"][time < 20e-9] = 0.1
     columns["v(asleep)"] = np.where((time > asleep_from) & (time < 1300e-9), 1.8, 0.0)
     columns["v(sleep)"] = np.where((time > 200e-9) & (time < 1300e-9), 1.8, 0.0)
     columns["v(strobe)"] = np.zeros_like(time)

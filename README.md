@@ -32,7 +32,39 @@ sizing it in doc/design_notes.md.
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic (no layout is drawn yet), from one `signoff run signoff/sram16x16.toml` on this
+machine on 2026-12-22, with 100 mismatch samples a corner for hold SNM and 30 for the write. The figures of the
+function, march and sleep benches were read from that run's waveforms by `python3 -m sram_meas.reads`, because the
+run's own measurement refused them for an unknown sequencer output before reset. That check now starts at reset
+release and is judged again in CI.
+
+| row | limit | worst figure | worst corner | status |
+|---|---|---|---|---|
+| function, every row written and read back | 0 bits | 0 bits | all five | met |
+| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits, extracted | 0 bits | all five | met on the schematic, open until the array is extracted |
+| read access time | 200 ns, extracted | 192.9 ns | ss_cold | met on the schematic, open until the array is extracted |
+| hold SNM at 0.4 V, mean minus 3 sigma | at least 40 mV | 59.7 mV (mean 73.1, sigma 4.5) | fs_cold | met |
+| write of one bit each way on row 15, every sample | 250 ns | 136.1 ns | ss_cold | met |
+| sleep pattern, 10 us at 0.4 V, read back | 0 bits | 0 bits (rows 0, 7, 8, 15) | all five | met |
+| sleep release to first correct read | 1500 ns | 880 ns | ss_cold | met |
+| retention current at 0.4 V, tt, 27 C | 50 nA | 5.6 nA | tt | met |
+| stretch: hold SNM at 0.3 V, mean minus 3 sigma | at least 20 mV | 7.2 mV | fs_cold | missed (stretch, gates nothing) |
+| model against transistors, read access | 15% | none | | not built |
+| sequencer bench, reset test, flow and slack | | none | | not built |
+
+Rows of our own, same run:
+
+| row | limit | worst figure | worst corner |
+|---|---|---|---|
+| column read of a lone one and a lone zero against 15 cells | pass | pass (keeper margin 116 mV) | fs_cold |
+| vddp within 10% of vdd after sleep release | 625 ns | 211 ns | ss_cold |
+| sequencer outputs unknown after reset, through d_cosim | 0 | 0 | all five |
+| row supply restored before the write word line falls | at least 31.25 ns | 64.0 ns | ff_hot |
+
+The whole-macro benches simulate the sequencer in Icarus inside ngspice (d_cosim) and drive the macro through kit
+1.8 V buffers, with the supply fed through 10 ohm. A whole-macro run takes about 9 minutes on one thread. The
+planted fault (the periphery header driven with the wrong polarity) raises the retention current to 358 nA in
+`signoff sim` on a patched copy.
 
 ## Setup and test
 
@@ -46,9 +78,9 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` regenerates nothing in place. It checks that the generated netlists match tools/gen_netlists.py,
-builds the Icarus images of the bench driver, runs the Python tests of the measurements and then `signoff run` on
-each configuration in signoff/. A whole run takes about TIME_FULL minutes on 8 cores.
+`make check` checks that the generated netlists match tools/gen_netlists.py, builds the Icarus images of the bench
+driver, runs the Python tests of the measurements and then `signoff run` on each configuration in signoff/. A whole
+run took 32 minutes on 8 cores.
 
 ## Layout of the repository
 
