@@ -61,6 +61,11 @@ Rows of our own, same run:
 | sequencer outputs unknown after reset, through d_cosim | 0 | 0 | all five |
 | row supply restored before the write word line falls | at least 31.25 ns | 64.0 ns | ff_hot |
 
+![Hold butterfly](doc/hold_butterfly.png) ![March reads at ss_cold](doc/march_ss_cold.png)
+
+The plots come from the same run, drawn by `PYTHONPATH=. python3 tools/plot_results.py` (needs matplotlib). The
+butterfly is mismatch sample 1 of hold_snm at 0.4 V, and the reads are the first three of the march at ss_cold.
+
 The whole-macro benches simulate the sequencer in Icarus inside ngspice (d_cosim) and drive the macro through kit
 1.8 V buffers, with the supply fed through 10 ohm. A whole-macro run takes about 9 minutes on one thread. The
 planted fault (the periphery header driven with the wrong polarity) raises the retention current to 358 nA in

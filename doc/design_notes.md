@@ -74,3 +74,12 @@ and a 5 ns step limit a further 30%. Each time point costs about 45 ms for the 3
 **ngspice measures.** `.meas` lines with comparisons in `param=` fail, and `.meas` results are not visible in
 `.control`, so the block benches take all figures with `meas` inside `.control`. A failed write or read prints the
 whole window so that it shows as a number.
+
+**Unknown outputs before reset.** The first full run refused every function, march and sleep figure because the
+driver's unknown flag was high for the first 32 ns. Reset is held low from time zero, so the asynchronous reset sees
+no edge and the flops stay unknown until the first clock edge. Outputs are now judged from reset release on, as the
+reset test of the logic will judge them.
+
+**Supply rule at time zero.** At ss_cold and sf_hot the sleep bench starts from a failed operating point, with vdd
+at 0.12 V for the first 70 ps, which the supply rule took for a lowered supply without asleep. The rule applies from
+reset release on.
