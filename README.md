@@ -32,23 +32,22 @@ sizing it in doc/design_notes.md.
 
 ## Results
 
-All figures are on the schematic (no layout is drawn yet), from one `signoff run signoff/sram16x16.toml` on this
-machine on 2026-12-22, with 100 mismatch samples a corner for hold SNM and 30 for the write. The figures of the
-function, march and sleep benches were read from that run's waveforms by `python3 -m sram_meas.reads`, because the
-run's own measurement refused them for an unknown sequencer output before reset. That check now starts at reset
-release and is judged again in CI.
+All figures are on the schematic (no layout is drawn yet), from `bash .ci/run` in a clean clone of commit a3dfe92 on
+this machine on 2026-12-22 (`signoff run signoff/sram16x16.toml`, 31 minutes on 8 cores), with 100 mismatch samples
+a corner for hold SNM and 30 for the write. Its verdict was SIGNOFF OPEN: every row that is built was met, and what
+failed is on the pending list.
 
 | row | limit | worst figure | worst corner | status |
 |---|---|---|---|---|
 | function, every row written and read back | 0 bits | 0 bits | all five | met |
 | checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits, extracted | 0 bits | all five | met on the schematic, open until the array is extracted |
 | read access time | 200 ns, extracted | 192.9 ns | ss_cold | met on the schematic, open until the array is extracted |
-| hold SNM at 0.4 V, mean minus 3 sigma | at least 40 mV | 59.7 mV (mean 73.1, sigma 4.5) | fs_cold | met |
+| hold SNM at 0.4 V, mean minus 3 sigma | at least 40 mV | 59.6 mV (mean 73.1, sigma 4.5) | fs_cold | met |
 | write of one bit each way on row 15, every sample | 250 ns | 136.1 ns | ss_cold | met |
 | sleep pattern, 10 us at 0.4 V, read back | 0 bits | 0 bits (rows 0, 7, 8, 15) | all five | met |
 | sleep release to first correct read | 1500 ns | 880 ns | ss_cold | met |
 | retention current at 0.4 V, tt, 27 C | 50 nA | 5.6 nA | tt | met |
-| stretch: hold SNM at 0.3 V, mean minus 3 sigma | at least 20 mV | 7.2 mV | fs_cold | missed (stretch, gates nothing) |
+| stretch: hold SNM at 0.3 V, mean minus 3 sigma | at least 20 mV | 7.1 mV | fs_cold | missed (stretch, gates nothing) |
 | model against transistors, read access | 15% | none | | not built |
 | sequencer bench, reset test, flow and slack | | none | | not built |
 
@@ -56,20 +55,20 @@ Rows of our own, same run:
 
 | row | limit | worst figure | worst corner |
 |---|---|---|---|
-| column read of a lone one and a lone zero against 15 cells | pass | pass (keeper margin 116 mV) | fs_cold |
+| column read of a lone one and a lone zero against 15 cells | pass | pass at every corner | all five |
 | vddp within 10% of vdd after sleep release | 625 ns | 211 ns | ss_cold |
 | sequencer outputs unknown after reset, through d_cosim | 0 | 0 | all five |
 | row supply restored before the write word line falls | at least 31.25 ns | 64.0 ns | ff_hot |
 
 ![Hold butterfly](doc/hold_butterfly.png) ![March reads at ss_cold](doc/march_ss_cold.png)
 
-The plots come from the same run, drawn by `PYTHONPATH=. python3 tools/plot_results.py` (needs matplotlib). The
+The plots come from the full run made before CI on the same design, drawn by `PYTHONPATH=. python3 tools/plot_results.py` (needs matplotlib). The
 butterfly is mismatch sample 1 of hold_snm at 0.4 V, and the reads are the first three of the march at ss_cold.
 
 The whole-macro benches simulate the sequencer in Icarus inside ngspice (d_cosim) and drive the macro through kit
 1.8 V buffers, with the supply fed through 10 ohm. A whole-macro run takes about 9 minutes on one thread. The
-planted fault (the periphery header driven with the wrong polarity) raises the retention current to 358 nA in
-`signoff sim` on a patched copy.
+planted fault (the periphery header driven with the wrong polarity) raises the retention current to 358 nA
+(`signoff sim` on a patched copy), and the faults check of the CI run caught it.
 
 ## Setup and test
 
@@ -85,7 +84,7 @@ make check
 
 `make check` checks that the generated netlists match tools/gen_netlists.py, builds the Icarus images of the bench
 driver, runs the Python tests of the measurements and then `signoff run` on each configuration in signoff/. A whole
-run took 32 minutes on 8 cores.
+run took 31 minutes on 8 cores.
 
 ## Layout of the repository
 
