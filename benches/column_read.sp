@@ -70,6 +70,11 @@ xzero_13 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 xzero_14 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 xzero_15 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 
+* wire, estimated: 1 fF a cell on rbl and 10 fF for the route to the column, 1.4 fF a cell on rwl0
+cwire_rbl_one rbl_one 0 26f
+cwire_rbl_zero rbl_zero 0 26f
+cwire_rwl0 rwl0 0 22.4f
+
 * rest of row 0, loading rwl0
 xload_0 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
 xload_1 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t

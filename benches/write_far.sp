@@ -84,6 +84,43 @@ xcell13 wbl13 wblb13 wwl15 rwl15 rbl13 vvdd15 vdd 0 bitcell10t
 xcell14 wbl14 wblb14 wwl15 rwl15 rbl14 vvdd15 vdd 0 bitcell10t
 xcell15 wbl15 wblb15 wwl15 rwl15 rbl15 vvdd15 vdd 0 bitcell10t
 
+* row 15 wire, estimated at 1.4 fF a cell, and each column's own share of the bit lines
+cwire_wwl15 wwl15 0 22.4f
+cwire_rwl15 rwl15 0 22.4f
+cwire_vvdd15 vvdd15 0 22.4f
+cwire_wbl0 wbl0 0 1f
+cwire_wblb0 wblb0 0 1f
+cwire_wbl1 wbl1 0 1f
+cwire_wblb1 wblb1 0 1f
+cwire_wbl2 wbl2 0 1f
+cwire_wblb2 wblb2 0 1f
+cwire_wbl3 wbl3 0 1f
+cwire_wblb3 wblb3 0 1f
+cwire_wbl4 wbl4 0 1f
+cwire_wblb4 wblb4 0 1f
+cwire_wbl5 wbl5 0 1f
+cwire_wblb5 wblb5 0 1f
+cwire_wbl6 wbl6 0 1f
+cwire_wblb6 wblb6 0 1f
+cwire_wbl7 wbl7 0 1f
+cwire_wblb7 wblb7 0 1f
+cwire_wbl8 wbl8 0 1f
+cwire_wblb8 wblb8 0 1f
+cwire_wbl9 wbl9 0 1f
+cwire_wblb9 wblb9 0 1f
+cwire_wbl10 wbl10 0 1f
+cwire_wblb10 wblb10 0 1f
+cwire_wbl11 wbl11 0 1f
+cwire_wblb11 wblb11 0 1f
+cwire_wbl12 wbl12 0 1f
+cwire_wblb12 wblb12 0 1f
+cwire_wbl13 wbl13 0 1f
+cwire_wblb13 wblb13 0 1f
+cwire_wbl14 wbl14 0 1f
+cwire_wblb14 wblb14 0 1f
+cwire_wbl15 wbl15 0 1f
+cwire_wblb15 wblb15 0 1f
+
 * rows 0 to 14, estimated: word line, read word line and float loads of 16 cells each
 cwwl0 wwl0 0 165f
 crwl0 rwl0 0 43f

@@ -18,20 +18,11 @@ xm5 wbl wwl q vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5
 xm6 wblb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * read buffer
-* Low-Vt at L = 0.35 for M7 and M8: the standard-Vt stack sank under 2 nA at ss_cold and
-* never pulled rbl to the sense threshold within the read. M10 stays long to cut the
-* leakage of unread cells into rbl.
-xm7 rbl rwl qbb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm8 qbb qb n10 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm10 n10 rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Low-Vt throughout: the standard-Vt stack sank under 2 nA at ss_cold and never pulled rbl
+* to the sense threshold within the read. M8 and M10 are wide because they do not load rbl
+* and set most of the read current. M7 is kept small, since its drain sits on rbl.
+xm7 rbl rwl qbb vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.35 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xm8 qbb qb n10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm10 n10 rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm9 qbb qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire loads, estimated
-* One cell's share of each line at 0.2 fF/um, for a cell of about 7 um by 5 um.
-cwwl wwl vss 1.4f
-crwl rwl vss 1.4f
-cvvdd vvdd vss 1.4f
-cwbl wbl vss 1f
-cwblb wblb vss 1f
-crbl rbl vss 1f
 .ends bitcell10t
