@@ -1,44 +1,81 @@
-* column_read: two read columns of 16 cells, reading row 0 against 15 opposite cells
+* column_read: two read columns of 16 cells, reading row 0 just after row 1 against 15 opposite cells
 .include $ROOT/circuits/bitcell10t.sp
 .include $ROOT/circuits/read_column.sp
 .include $ROOT/circuits/write_driver.sp
+.include $ROOT/circuits/level_down.sp
+.include $ROOT/circuits/row_decoder.sp
 
 .param p0=187.5n phase=62.5n
 
-* supply
+* supplies
+* vdd feeds the periphery directly here; the periphery header has its own bench.
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
+vhigh vddh 0 {vddh}
 
-* control driver, sized like a row driver
-.subckt bench_driver in out vddp vss
-xinput_p mid in vddp vddp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinput_n mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoutput_p out mid vddp vddp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoutput_n out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends bench_driver
+* tile flops with the sequencer's read timing
+* The address moves from row 1 to row 0 at P0, and rwl_en rises half a phase later, so the
+* old row may still fire while precharge holds both bit lines until P1.
+vaddr0 addr0_src 0 pwl(0 {vddh} {p0} {vddh} {p0+0.2n} 0)
+vread read_src 0 pwl(0 0 {p0+phase/2} 0 {p0+phase/2+0.2n} {vddh} {p0+3.5*phase} {vddh} {p0+3.5*phase+0.2n} 0)
+vlatch latch_src 0 pwl(0 0 {p0+phase} 0 {p0+phase+0.2n} {vddh} {p0+4*phase} {vddh} {p0+4*phase+0.2n} 0)
+vprecharge precharge_src 0 pwl(0 0 {p0+phase} 0 {p0+phase+0.2n} {vddh} {p0+5*phase} {vddh} {p0+5*phase+0.2n} 0)
+vlow low_src 0 0
+xbuf_addr0 addr0_src 0 0 vddh vddh addr0 sky130_fd_sc_hd__buf_2
+xbuf_read read_src 0 0 vddh vddh read_h sky130_fd_sc_hd__buf_2
+xbuf_latch latch_src 0 0 vddh vddh latch_h sky130_fd_sc_hd__buf_2
+xbuf_precharge precharge_src 0 0 vddh vddh precharge_h sky130_fd_sc_hd__buf_2
+xbuf_low low_src 0 0 vddh vddh low sky130_fd_sc_hd__buf_2
 
-* sequencer phases: P0 at p0, then one phase each
-vprecharge precharge_src 0 pwl(0 0 {p0+phase} 0 {p0+phase+2n} {vdd} {p0+5*phase} {vdd} {p0+5*phase+2n} 0)
-vlatch latch_src 0 pwl(0 0 {p0+phase} 0 {p0+phase+2n} {vdd} {p0+4*phase} {vdd} {p0+4*phase+2n} 0)
-vread read_src 0 pwl(0 0 {p0+phase} 0 {p0+phase+2n} {vdd} {p0+4*phase} {vdd} {p0+4*phase+2n} 0)
-rprecharge precharge_src precharge_in 1k
-rlatch latch_src latch_in 1k
-rread read_src read_in 1k
-xdrive_precharge precharge_in precharge_b vdd 0 bench_driver
-xdrive_latch latch_in latch_en vdd 0 bench_driver
-xdrive_read read_in rwl0 vdd 0 bench_driver
+* level-downs as in the macro
+xld_addr0 addr0 a0 vdd 0 level_down
+xld_addr1 low a1 vdd 0 level_down
+xld_addr2 low a2 vdd 0 level_down
+xld_addr3 low a3 vdd 0 level_down
+xld_rwl_en read_h rwl_en vdd 0 level_down wp=8 wn=8
+xld_wwl_en low wwl_en vdd 0 level_down wp=8 wn=8
+xld_float_en low float_en vdd 0 level_down wp=8 wn=8
+xld_latch_en latch_h latch_en vdd 0 level_down wp=4 wn=4
+xld_precharge_b precharge_h precharge_b vdd 0 level_down wp=4 wn=4
+xld_hold low hold vdd 0 level_down
 
-* columns
+* row decoder: both predecoders, rows 0 and 1
+xpredecode_low a0 a1 pl0 pl1 pl2 pl3 vdd 0 rowdec_predecode
+xpredecode_high a2 a3 ph0 ph1 ph2 ph3 vdd 0 rowdec_predecode
+xrow0 pl0 ph0 rwl_en wwl_en float_en rwl0 wwl0 flt0 vdd 0 rowdec_row
+xrow1 pl1 ph0 rwl_en wwl_en float_en rwl1 wwl1 flt1 vdd 0 rowdec_row
+
+* the other 14 rows, estimated as gate load: 8 fF of NAND input on each enable, and on
+* each predecode line as many select inputs as it feeds beyond the rows drawn here
+cload_rwl_en rwl_en 0 126f
+cload_wwl_en wwl_en 0 126f
+cload_float_en float_en 0 126f
+cload_pl0 pl0 0 24f
+cload_pl1 pl1 0 24f
+cload_pl2 pl2 0 32f
+cload_pl3 pl3 0 32f
+cload_ph0 ph0 0 16f
+cload_ph1 ph1 0 32f
+cload_ph2 ph2 0 32f
+cload_ph3 ph3 0 32f
+
+* columns under test
 xwrite_one vdd wbl_one wblb_one vdd 0 write_driver
-xread_one rbl_one precharge_b latch_en dout_one vdd 0 read_column
+xread_one rbl_one precharge_b latch_en hold dout_one vdd 0 read_column
 cdout_one dout_one 0 20f
 xwrite_zero 0 wbl_zero wblb_zero vdd 0 write_driver
-xread_zero rbl_zero precharge_b latch_en dout_zero vdd 0 read_column
+xread_zero rbl_zero precharge_b latch_en hold dout_zero vdd 0 read_column
 cdout_zero dout_zero 0 20f
 
+* the other 14 columns, estimated as gate load: 3 fF on precharge_b, 6 fF on latch_en
+* and 7 fF on hold each
+cload_precharge_b precharge_b 0 42f
+cload_latch_en latch_en 0 84f
+cload_hold hold 0 98f
+
 * cells: row 0 alone differs from rows 1 to 15
-xone_0 wbl_one wblb_one 0 rwl0 rbl_one vdd vdd 0 bitcell10t
-xone_1 wbl_one wblb_one 0 0 rbl_one vdd vdd 0 bitcell10t
+xone_0 wbl_one wblb_one wwl0 rwl0 rbl_one vdd vdd 0 bitcell10t
+xone_1 wbl_one wblb_one wwl1 rwl1 rbl_one vdd vdd 0 bitcell10t
 xone_2 wbl_one wblb_one 0 0 rbl_one vdd vdd 0 bitcell10t
 xone_3 wbl_one wblb_one 0 0 rbl_one vdd vdd 0 bitcell10t
 xone_4 wbl_one wblb_one 0 0 rbl_one vdd vdd 0 bitcell10t
@@ -53,8 +90,8 @@ xone_12 wbl_one wblb_one 0 0 rbl_one vdd vdd 0 bitcell10t
 xone_13 wbl_one wblb_one 0 0 rbl_one vdd vdd 0 bitcell10t
 xone_14 wbl_one wblb_one 0 0 rbl_one vdd vdd 0 bitcell10t
 xone_15 wbl_one wblb_one 0 0 rbl_one vdd vdd 0 bitcell10t
-xzero_0 wbl_zero wblb_zero 0 rwl0 rbl_zero vdd vdd 0 bitcell10t
-xzero_1 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
+xzero_0 wbl_zero wblb_zero wwl0 rwl0 rbl_zero vdd vdd 0 bitcell10t
+xzero_1 wbl_zero wblb_zero wwl1 rwl1 rbl_zero vdd vdd 0 bitcell10t
 xzero_2 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 xzero_3 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 xzero_4 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
@@ -70,26 +107,20 @@ xzero_13 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 xzero_14 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 xzero_15 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 
-* wire, estimated: 1 fF a cell on rbl and 10 fF for the route to the column, 1.4 fF a cell on rwl0
+* the other 14 cells of rows 0 and 1, estimated as gate load: 8 fF a cell on rwl (M7 and
+* M10) and 21 fF a cell on wwl (M5 and M6)
+cload_rwl0 rwl0 0 112f
+cload_rwl1 rwl1 0 112f
+cload_wwl0 wwl0 0 294f
+cload_wwl1 wwl1 0 294f
+
+* wire, estimated: 1 fF a cell on rbl and 10 fF for the route to the column, 1.4 fF a cell on row lines
 cwire_rbl_one rbl_one 0 26f
 cwire_rbl_zero rbl_zero 0 26f
 cwire_rwl0 rwl0 0 22.4f
-
-* rest of row 0, loading rwl0
-xload_0 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_1 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_2 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_3 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_4 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_5 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_6 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_7 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_8 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_9 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_10 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_11 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_12 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
-xload_13 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
+cwire_wwl0 wwl0 0 22.4f
+cwire_rwl1 rwl1 0 22.4f
+cwire_wwl1 wwl1 0 22.4f
 
 * stored data
 .ic v(xone_0.q)={vdd} v(xone_0.qb)=0
@@ -124,20 +155,6 @@ xload_13 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
 .ic v(xzero_14.q)={vdd} v(xzero_14.qb)=0
 .ic v(xone_15.q)=0 v(xone_15.qb)={vdd}
 .ic v(xzero_15.q)={vdd} v(xzero_15.qb)=0
-.ic v(xload_0.q)=0 v(xload_0.qb)={vdd}
-.ic v(xload_1.q)={vdd} v(xload_1.qb)=0
-.ic v(xload_2.q)=0 v(xload_2.qb)={vdd}
-.ic v(xload_3.q)={vdd} v(xload_3.qb)=0
-.ic v(xload_4.q)=0 v(xload_4.qb)={vdd}
-.ic v(xload_5.q)={vdd} v(xload_5.qb)=0
-.ic v(xload_6.q)=0 v(xload_6.qb)={vdd}
-.ic v(xload_7.q)={vdd} v(xload_7.qb)=0
-.ic v(xload_8.q)=0 v(xload_8.qb)={vdd}
-.ic v(xload_9.q)={vdd} v(xload_9.qb)=0
-.ic v(xload_10.q)=0 v(xload_10.qb)={vdd}
-.ic v(xload_11.q)={vdd} v(xload_11.qb)=0
-.ic v(xload_12.q)=0 v(xload_12.qb)={vdd}
-.ic v(xload_13.q)={vdd} v(xload_13.qb)=0
 * rbl_one and the unread qbb nodes start discharged, as a read of row 1 would leave them,
 * so that the unread cells leak from rbl_one at their worst during the first access.
 .ic v(rbl_one)=0
@@ -145,12 +162,12 @@ xload_13 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
 
 * each latch starts holding the opposite of the bit it will read
 .ic v(xread_one.stored)={vdd} v(xread_zero.stored)=0
-
 * figures
+.options klu
 .control
 set num_threads=1
-save v(vdd) v(rwl0) v(rbl_one) v(rbl_zero) v(dout_one) v(dout_zero) v(xread_zero.sense)
-tran 0.1n 600n
+save v(vdd) v(rwl0) v(rwl1) v(rbl_one) v(rbl_zero) v(dout_one) v(dout_zero) v(xread_zero.sense)
+tran 0.1n 600n 0 1n
 
 * .control does not expand parameters, so p0 and phase are repeated here
 let p0 = 187.5e-9
@@ -165,6 +182,9 @@ let window_end = p0 + 4*phase
 let held_at = 595e-9
 
 meas tran t_rwl when v(rwl0)=$&half rise=1
+meas tran rwl1_peak max v(rwl1) from=$&p0 to=$&window_end
+let rwl1_peak_mv = rwl1_peak*1e3
+echo "rwl1_peak_mv = $&rwl1_peak_mv"
 meas tran rbl_one_min min v(rbl_one) from=$&window_start to=$&window_end
 meas tran dout_one_held find v(dout_one) at=$&held_at
 meas tran dout_zero_held find v(dout_zero) at=$&held_at
@@ -187,7 +207,7 @@ if dout_ok_zero
   meas tran sense_threshold find v(rbl_zero) when v(xread_zero.sense)=$&half rise=1
   meas tran t_zero when v(dout_zero)=$&low cross=last
   let t_read_zero_ns = (t_zero - p0)*1e9
-  let t_rbl_ns = (t_sense - t_rwl)*1e9
+  let t_rbl_ns = (t_sense - window_start)*1e9
   let t_sense_out_ns = (t_zero - t_sense)*1e9
   let sense_threshold_mv = sense_threshold*1e3
   let keeper_margin_mv = (rbl_one_min - sense_threshold)*1e3

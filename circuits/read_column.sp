@@ -1,5 +1,5 @@
-* read_column: read bit line precharge, keeper, sense inverter, output latch and dout buffer
-.subckt read_column rbl precharge_b latch_en dout vddp vss
+* read_column: read bit line precharge, keeper, sense inverter, output latch and gated dout stage
+.subckt read_column rbl precharge_b latch_en hold dout vddp vss
 
 * precharge
 * Refills a fully discharged rbl in about 12 ns at ss_cold, well inside P5.
@@ -7,8 +7,7 @@ xprecharge rbl precharge_b vddp vddp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0
 
 * keeper
 * Standard-Vt on purpose. Unread cells leak well under 1 nA from rbl even at sf_hot, while a
-* low-Vt keeper, even at L = 8, outdrives a standard-Vt read buffer at fs_cold and ss_cold.
-* This one gives 0.05 nA at ss_cold, 0.25 nA at fs_cold and 0.55 nA at sf_hot.
+* low-Vt keeper, even at L = 8, outdrives a read cell at fs_cold and ss_cold.
 xkeeper rbl sense vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * sense inverter
@@ -34,11 +33,14 @@ xhold_p2 stored latch_en hold_p vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 a
 xhold_n2 stored latch_en_b hold_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhold_n1 hold_n stored_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* dout buffer
-* Taken from stored_b in two stages so that the sense node sees only the latch. From stored_b
-* to dout into 20 fF takes about 12 ns at ss_cold.
-xdrive_p dout_b stored_b vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdrive_n dout_b stored_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdout_p dout dout_b vddp vddp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdout_n dout dout_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dout stage, buffered NOR of stored and hold
+* stored sees only the small forward inverter, and the buffer drives the NOR. hold comes
+* from the always-on supply, so its NMOS keeps dout low through the whole sleep and wake,
+* while the series PMOS stops the stage from fighting it once vddp is back.
+xbuffer_p driven stored_b vddp vddp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer_n driven stored_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdout_gate gated hold vddp vddp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdout_p dout driven gated vddp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdout_n dout driven vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdout_clamp dout hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends read_column

@@ -1,7 +1,9 @@
 // Access and sleep sequencer of sram16x16, in the always-on 1.8 V domain.
 //
 // Each access takes eight tile clock periods (P0 to P7) from the edge that
-// takes the request, and the macro enables follow a fixed phase table. A sleep
+// takes the request, and the macro enables follow a fixed phase table. The read
+// word line alone is launched on the falling edge, half a phase ahead of the
+// precharge release, so that the word line is up when the bit line is let go. A sleep
 // request taken in idle raises hold, then sleep, then asleep, after which the
 // tile may lower the supply; when sleep_req falls we clear sleep and asleep and
 // keep hold for ten phases while the periphery supply returns. Reset leaves the
@@ -119,9 +121,7 @@ module sequencer (
                 if (we) din_q <= din;
             end
 
-            // Read: P1 to P3 word line and latch, P1 to P4 precharge off
-            rwl_en      <= state_next == Access && !write_next &&
-                           phase_next >= 4'd1 && phase_next <= 4'd3;
+            // Read: P1 to P3 latch, P1 to P4 precharge off
             latch_en    <= state_next == Access && !write_next &&
                            phase_next >= 4'd1 && phase_next <= 4'd3;
             precharge_b <= state_next == Access && !write_next &&
@@ -142,6 +142,14 @@ module sequencer (
             ready  <= state_next == Idle ||
                       (state_next == Access && phase_next == 4'(AccessPhases - 1));
         end
+    end
+
+    // Read word line, from the falling edge in P0 to the falling edge in P3
+    // The previous row may still be selected when it rises, which is harmless
+    // because precharge holds every read bit line until P1.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) rwl_en <= 1'b0;
+        else        rwl_en <= state == Access && !write && phase <= 4'd2;
     end
 
 endmodule

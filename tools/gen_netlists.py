@@ -63,8 +63,7 @@ def macro_netlist():
     lines += ["", "* columns"]
     for column in range(COLUMNS):
         lines.append(f"xwrite_{column} d{column} wbl{column} wblb{column} vddp vss write_driver")
-        lines.append(f"xread_{column} rbl{column} precharge_b_l latch_en_l dout{column} vddp vss read_column")
-        lines.append(f"xclamp_dout{column} hold_l dout{column} vss sleep_clamp")
+        lines.append(f"xread_{column} rbl{column} precharge_b_l latch_en_l hold_l dout{column} vddp vss read_column")
 
     lines += ["", "* array",
               f"xarray {bus('wbl', COLUMNS)} {bus('wblb', COLUMNS)} {bus('rbl', COLUMNS)} "
