@@ -3,14 +3,15 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim test signoff check clean
+.PHONY: all netlists cosim layout test signoff check clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists:
 	$(PYTHON) tools/gen_netlists.py --check
 
 -include mk/cosim.mk
+-include mk/layout.mk
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,18 @@
+# Array layout from the Magic script; the GDS is removed first so that a failed run leaves none
+LAYOUT_DIR := build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plots
+
+layout: $(LAYOUT_DIR)/sram_array.gds
+
+$(LAYOUT_DIR)/sram_array.gds: layout/sram_array.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(LAYOUT_DIR)/magic.log; echo "no GDS written" >&2; exit 1; }
+
+# figures in doc/, from the GDS just built
+layout-plots: $(LAYOUT_DIR)/sram_array.gds tools/plot_layout.py
+	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=bitcell10t -rd out=doc/bitcell10t_layout.png -rd width=900
+	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=sram_array -rd out=doc/sram_array_layout.png -rd width=1200
