@@ -1,14 +1,54 @@
 # sram_array: 16 x 16 bitcell10t with a row_header at the start of each row, drawn for Magic in batch
 
-# device sizes (um), as in the bitcell10t and row_header schematics
-set size(pulldown)     {2.0 0.5}
-set size(pullup)       {0.84 1.0}
-set size(access)       {2.5 0.5}
-set size(read_access)  {0.64 0.35}
-set size(read_drive)   {2.0 0.35}
-set size(read_foot)    {2.0 0.35}
-set size(read_pullup)  {0.42 0.35}
-set size(header)       {4.0 0.35}
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# Kind, width and length of one device of a schematic. The drawing takes its sizes from the
+# schematics that LVS holds it to, so a resized device needs no edit here.
+proc schematic_device {file instance} {
+    set handle [open $file]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] ne $instance} {
+            continue
+        }
+        foreach word [lrange $words 6 end] {
+            lassign [split $word =] key value
+            set param([string tolower $key]) $value
+        }
+        foreach key {m nf mult} {
+            if {[info exists param($key)] && $param($key) != 1} {
+                error "$instance of [file tail $file] has $key=$param($key), which is not drawn"
+            }
+        }
+        return [list [string map {sky130_fd_pr__ ""} [lindex $words 5]] $param(w) $param(l)]
+    }
+    error "no $instance in [file tail $file]"
+}
+
+# device kinds and sizes (um); Magic leaves a batch script on an error with status 0, hence the catch
+if {[catch {
+    set bitcell [file join $root circuits bitcell10t.sp]
+    set size(pulldown)     [schematic_device $bitcell xm1]
+    set size(pullup)       [schematic_device $bitcell xm3]
+    set size(access)       [schematic_device $bitcell xm5]
+    set size(read_access)  [schematic_device $bitcell xm7]
+    set size(read_drive)   [schematic_device $bitcell xm8]
+    set size(read_foot)    [schematic_device $bitcell xm10]
+    set size(read_pullup)  [schematic_device $bitcell xm9]
+    set size(header)       [schematic_device [file join $root circuits row_header.sp] xm1]
+
+    # each pair of the core is drawn from one shape
+    foreach {first second} {xm1 xm2 xm3 xm4 xm5 xm6} {
+        if {[schematic_device $bitcell $first] ne [schematic_device $bitcell $second]} {
+            error "$first and $second of bitcell10t differ, but the layout draws them alike"
+        }
+    }
+} error]} {
+    puts stderr "sram_array.tcl: $error"
+    exit 1
+}
 
 set rows 16
 set columns 16
@@ -22,7 +62,6 @@ set poly_diff 0.075
 set poly_space 0.21
 set poly_tap 0.1
 set polycont_pdiff 0.235
-set li_width 0.17
 set li_space 0.17
 set m1_space 0.14
 set pad 0.16
@@ -31,10 +70,10 @@ set signal_line 0.26
 set supply_line 0.32
 set vdd_line 0.5
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
 file mkdir $out
 cd $out
+# Magic would read an old .mag instead of drawing the cell anew
 foreach stale [glob -nocomplain *.mag] {
     file delete $stale
 }
@@ -93,7 +132,9 @@ proc tap {kind x0 y0 x1 y1 contacts} {
 
 # One device from the kit's generator, gate contact on one end only, no metal.
 # Returns the cell and its shape relative to the diffusion's centre, in the
-# generator's frame: gate along x, width along y, contact towards +y.
+# generator's frame: gate along x, width along y, contact towards +y. The generator
+# draws 0.29 um of diffusion on each side of the gate with the contacts in its middle,
+# so strip is the distance from the centre to each row of source and drain contacts.
 proc device {type w l} {
     global devices
     set key "$type $w $l"
@@ -105,7 +146,6 @@ proc device {type w l} {
                   topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
     units microns
     set diff [expr {[string match nfet* $type] ? "ndiff" : "pdiff"}]
-    set edit [cellname list self]
     load $name
     foreach layer [list $diff polycont poly locali] {
         select clear
@@ -154,8 +194,8 @@ proc get {shape key} {
     return [dict get $shape $key]
 }
 
-proc up {value {grid 0.01}} {
-    return [expr {ceil($value / $grid - 1e-6) * $grid}]
+proc up {value {step 0.01}} {
+    return [expr {ceil($value / $step - 1e-6) * $step}]
 }
 
 # bitcell10t
@@ -166,15 +206,15 @@ proc up {value {grid 0.01}} {
 # same relative places, shifted by one half pitch, with their gates along the row.
 proc draw_bitcell {} {
     global size cell diff_space tap_diff_space nwell_ndiff nwell_pdiff poly_diff poly_space poly_tap polycont_pdiff
-    global li_width li_space m1_space pad bitline_width signal_line supply_line vdd_line
+    global li_space m1_space pad bitline_width signal_line supply_line vdd_line
 
-    set pd [device nfet_01v8_lvt {*}$size(pulldown)]
-    set pu [device pfet_01v8_lvt {*}$size(pullup)]
-    set ax [device nfet_01v8_lvt {*}$size(access)]
-    set ra [device nfet_01v8_lvt {*}$size(read_access)]
-    set rd [device nfet_01v8_lvt {*}$size(read_drive)]
-    set rf [device nfet_01v8_lvt {*}$size(read_foot)]
-    set rp [device pfet_01v8_lvt {*}$size(read_pullup)]
+    set pd [device {*}$size(pulldown)]
+    set pu [device {*}$size(pullup)]
+    set ax [device {*}$size(access)]
+    set ra [device {*}$size(read_access)]
+    set rd [device {*}$size(read_drive)]
+    set rf [device {*}$size(read_foot)]
+    set rp [device {*}$size(read_pullup)]
     set shared_n10 [expr {[get $rd w] == [get $rf w]}]
 
     # heights of the core column
@@ -240,7 +280,6 @@ proc draw_bitcell {} {
     set x_vss_read [grid [expr {($cx_rp + $cx_ra) / 2.0}]]
 
     load bitcell10t
-    set edit bitcell10t
 
     # devices
     place $ax left $cx_ax $y_ax M5
@@ -341,7 +380,6 @@ proc draw_bitcell {} {
     rect m2 0 [expr {$y_vvdd - $supply_line / 2.0}] $width [expr {$y_vvdd + $supply_line / 2.0}]
     rect m2 0 [expr {$height - $vdd_line / 2.0}] $width $height
 
-    save bitcell10t
     array set cell [list width $width height $height y_wwl $y_wwl y_rwl $y_rwl y_vss $y_vss \
         y_vvdd $y_vvdd y_rp $y_rp nwell $nwell_core wbl $x_wbl wblb [expr {$dx + $x_wbl}] rbl $cx_ra]
     puts [format "bitcell10t %.3f x %.3f um" $width $height]
@@ -353,9 +391,9 @@ proc draw_bitcell {} {
 # band of its row, and leaves room for the vss and vdd straps next to the array.
 proc draw_header {} {
     global size cell header m1_space pad supply_line vdd_line
-    set hd [device pfet_01v8_lvt {*}$size(header)]
+    set hd [device {*}$size(header)]
     set height $cell(height)
-    set y [expr {$cell(y_rp)}]
+    set y $cell(y_rp)
     set strip [get $hd strip]
     set w [get $hd w]
 
@@ -374,7 +412,9 @@ proc draw_header {} {
     # gate
     mcon $x_gate $y
 
-    # vvdd from the lower strip, vdd from the upper one and the tap on the top edge
+    # vvdd from the lower strip, vdd from the upper one and the tap on the top edge, alternating
+    # along the device. The two stacks lie at different heights, so a narrow device takes both
+    # at one place.
     set contacts {}
     set first [expr {$cx - $w / 2.0 + 0.3}]
     set count [expr {int(floor(($w - 0.6) / 0.8)) + 1}]
@@ -383,7 +423,8 @@ proc draw_header {} {
         set x [grid [expr {$first + $index * $step}]]
         if {$index % 2 == 0} {
             stack $x [expr {$y - $strip}] $cell(y_vvdd)
-        } else {
+        }
+        if {$index % 2 == 1 || $count == 1} {
             rect li [expr {$x - 0.085}] [expr {$y + $strip}] [expr {$x + 0.085}] $height
             lappend contacts $x $height
             stack $x $height $height
@@ -395,7 +436,6 @@ proc draw_header {} {
     rect m2 $left [expr {$cell(y_vvdd) - $supply_line / 2.0}] 0 [expr {$cell(y_vvdd) + $supply_line / 2.0}]
     rect m2 $left [expr {$height - $vdd_line / 2.0}] 0 $height
 
-    save row_header
     array set header [list left $left gate $x_gate y $y vss [expr {([lindex $vss_strap 0] + [lindex $vss_strap 1]) / 2.0}] \
         vdd [expr {([lindex $vdd_strap 0] + [lindex $vdd_strap 1]) / 2.0}] \
         strap_width [expr {[lindex $vss_strap 1] - [lindex $vss_strap 0]}]]
@@ -496,10 +536,8 @@ proc draw_array {} {
     foreach name {vdd vss} {
         pin m1 $name [expr {$header($name) - $half}] -0.3 [expr {$header($name) + $half}] 0.3 [incr index]
     }
-    save sram_array
 }
 
-# Magic leaves a batch script on an error with status 0, so errors are caught here.
 if {[catch {
     draw_bitcell
     draw_header

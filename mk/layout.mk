@@ -6,7 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_DIR)/sram_array.gds
 
-$(LAYOUT_DIR)/sram_array.gds: layout/sram_array.tcl
+$(LAYOUT_DIR)/sram_array.gds: layout/sram_array.tcl circuits/bitcell10t.sp circuits/row_header.sp
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
@@ -15,4 +15,5 @@ $(LAYOUT_DIR)/sram_array.gds: layout/sram_array.tcl
 # figures in doc/, from the GDS just built
 layout-plots: $(LAYOUT_DIR)/sram_array.gds tools/plot_layout.py
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=bitcell10t -rd out=doc/bitcell10t_layout.png -rd width=900
-	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=sram_array -rd out=doc/sram_array_layout.png -rd width=1200
+	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=sram_array -rd out=doc/sram_array_layout.png -rd width=1200 \
+	  -rd texts=0 -rd layers=64/20,65/20,65/44,66/20,68/20

@@ -1,6 +1,6 @@
 # Draw one cell of a GDS file to a PNG with the kit's layer colours.
 # Run in KLayout: klayout -zz -r tools/plot_layout.py -rd gds=FILE -rd cell=NAME -rd out=FILE.png
-#   optional: -rd width=PIXELS -rd layers=all -rd window=x0,y0,x1,y1 (um)
+#   optional: -rd width=PIXELS -rd layers=all|L/D,L/D,... -rd texts=0 -rd window=x0,y0,x1,y1 (um)
 
 import os
 
@@ -25,7 +25,7 @@ if not gds_file or not cell_name or not out_file:
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false" if setting("texts", "1") == "0" else "true")
 view.set_config("default-text-size", "0.3")
 index = view.load_layout(gds_file, True)
 layout = view.cellview(index).layout()
@@ -35,14 +35,21 @@ properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayo
 view.load_layer_props(properties)
 view.max_hier()
 
-if setting("layers", "") != "all":
-    iterator = view.begin_layers()
-    while not iterator.at_end():
-        node = iterator.current()
-        visible = (node.source_layer, node.source_datatype) in SHOWN
-        node.visible = visible
-        view.set_layer_properties(iterator, node)
-        iterator.next()
+layers = setting("layers", "")
+if layers and layers != "all":
+    SHOWN = {tuple(int(part) for part in item.split("/")) for item in layers.split(",")}
+
+# li1 is nearly white in the kit's colours
+iterator = view.begin_layers()
+while not iterator.at_end():
+    node = iterator.current()
+    if layers != "all":
+        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+    if (node.source_layer, node.source_datatype) == (67, 20):
+        node.fill_color = 0xD08A2A
+        node.frame_color = 0x8A5A10
+    view.set_layer_properties(iterator, node)
+    iterator.next()
 
 if setting("window", ""):
     x0, y0, x1, y1 = (float(value) for value in setting("window", "").split(","))

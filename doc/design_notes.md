@@ -83,3 +83,27 @@ reset test of the logic will judge them.
 **Supply rule at time zero.** At ss_cold and sf_hot the sleep bench starts from a failed operating point, with vdd
 at 0.12 V for the first 70 ps, which the supply rule took for a lowered supply without asleep. The rule applies from
 reset release on.
+
+## Layout
+
+**Gate contact merged into an end cap.** In the first drawn array q and qb were one net in every cell, so LVS saw
+the pull-downs and pull-ups as parallel pairs (1,536 NMOS against 1,792). The gate contact of M8 sat 0.075 um from
+the diffusion of M2, inside the 0.13 um end cap of the gate of M2. Both are poly of separate generated cells, so Magic's
+DRC saw one legal shape. The script now keeps 0.21 um between a gate contact and any end cap beside it, with the end
+cap length read from the generated device.
+
+**Slot in li1 at M8's gate.** Moving M8 to the right left a 0.06 um slot between the qb strap and the gate contact
+of M8 (768 li.3 errors in KLayout, 2,560 in Magic). The link now covers the whole contact.
+
+**Strap vias too close.** The paired vias on the supply straps were 0.3 um apart (24 errors in each deck). They are
+0.4 um apart now.
+
+**Pin labels over subcell metal.** Magic moves a label to space when the metal under it belongs to a subcell, so the
+first ports were not on metal in the top cell. Each port now has its own pin shape in the top cell.
+
+**Helper named snap.** A Tcl helper called snap replaced Magic's command of the same name, which the device
+generator calls. The devices came out at the wrong scale, with 1,118 DRC errors in a 2 by 2 tile. The helper is
+called grid now.
+
+**Failed script, exit status 0.** Magic leaves a batch script that fails with status 0 and keeps the old GDS. The
+script catches its errors and exits with 1, and the make rule deletes the GDS before running it.
