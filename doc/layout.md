@@ -17,8 +17,8 @@ n-well along the top edge. The core is drawn in two halves, M5, M1 and M3 on the
 right for qb. The right half is the left half shifted by 3.36 um, so each pair has the same orientation, the same
 shapes and the same neighbours above and below. The halves differ only beyond the end caps of the gates, where the
 next poly in line lies 0.29 um away for M5 against 1.85 um for M6, 0.79 um for M1 against 0.21 um for M2 (the gate
-contact of M8), and 1.9 um for M3 against 1.3 um for M4. The read buffer takes the right end, with M7, M8 and M10 stacked and M9 in the well. M8 and M10 share the n10
-diffusion while they are equally wide.
+contact of M8), and 1.9 um for M3 against 1.3 um for M4. The read buffer takes the right end, with M7, M8 and M10
+stacked and M9 in the well. M8 and M10 share the n10 diffusion while they are equally wide.
 
 The cell is mirrored about each of its edges, and each edge carries contacts that the neighbour shares.
 
