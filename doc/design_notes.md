@@ -88,9 +88,9 @@ reset release on.
 
 **Gate contact merged into an end cap.** In the first drawn array q and qb were one net in every cell, so LVS saw
 the pull-downs and pull-ups as parallel pairs (1,536 NMOS against 1,792). The gate contact of M8 sat 0.075 um from
-the diffusion of M2, inside the 0.13 um end cap of the gate of M2. Both are poly of separate generated cells, so Magic's
-DRC saw one legal shape. The script now keeps 0.21 um between a gate contact and any end cap beside it, with the end
-cap length read from the generated device.
+the diffusion of M2, inside the 0.13 um end cap of the gate of M2. Both are poly of separate generated cells, so
+Magic's DRC saw one legal shape. The script now keeps 0.21 um between a gate contact and any end cap beside it, with
+the end cap length read from the generated device.
 
 **Slot in li1 at M8's gate.** Moving M8 to the right left a 0.06 um slot between the qb strap and the gate contact
 of M8 (768 li.3 errors in KLayout, 2,560 in Magic). The link now covers the whole contact.
