@@ -12,6 +12,7 @@ netlists:
 
 -include mk/cosim.mk
 -include mk/layout.mk
+-include mk/crossings.mk
 
 test:
 	$(PYTHON) -m pytest -q tests
