@@ -12,10 +12,11 @@ xm3 q qb vvdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.
 xm4 qb q vvdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * write access
-* Three times the pull-up width, so that a single flipping cell wins against its pull-up
-* while the other cells of the row hold vvdd up through their own bit lines (fs_cold).
-xm5 wbl wwl q vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm6 wblb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Small on purpose, so that at fs_cold the cell only just wins against its pull-up with the
+* header on and the drooping vvdd of a floating row helps the slow cells. At 0.95 um the
+* typical cell needs the float, but with the 1 pF reservoir some cells then miss P3.
+xm5 wbl wwl q vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.5 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xm6 wblb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.5 ad=0.305 as=0.305 pd=2.68 ps=2.68
 
 * read buffer
 * Low-Vt throughout: the standard-Vt stack sank under 2 nA at ss_cold and never pulled rbl

@@ -18,11 +18,62 @@ high node then charged so slowly that a write took 500 ns at ss_cold. L = 1 cost
 
 **A lone flipping cell lost to its pull-up.** With 0.42 um access devices, a write that changes one bit of a row
 took up to 215 ns at fs_cold under mismatch, because the other 15 cells hold the floating vvdd up through their own
-bit lines. The access devices are now three times the pull-up width.
+bit lines. The access devices were then made three times the pull-up width.
 
 **Writing a whole row drooped vvdd.** With every bit flipping, 16 new high nodes charge from the floating vvdd,
-which fell to 0.45 V, and a 1/0.5 header restored it slowly (300 to 345 ns at ss_cold). The row header is now
+which fell to 0.45 V, and a 1/0.5 header restored it slowly (300 to 345 ns at ss_cold). The row header became
 4/0.35 with about 1 pF of MIM from vvdd to vdd.
+
+**The row float did nothing.** With 2.5 um access devices the cell flipped within 20 ns of the word line with
+vvdd hardly moving, and write_far gave the same time with float_en held low (89.7 against 89.2 ns at fs_cold).
+Removing the reservoir alone did not change that (vvdd drooped 22 mV). The access devices are now 1.05/0.5. The
+write_float testbench compares the single-bit write with and without the float at fs_cold, and its row
+write_needs_float fails when the float stops shortening the write.
+
+**Without a reservoir the whole-row write misses at ss_cold.** With no MIM and 0.6 to 1.5 um access devices, the
+16 new high nodes pull the floating vvdd down to 0.40 V, the new high nodes reach only 0.2 V by P3, and the 0.84/1
+pull-ups then need about 45 ns after the restore. The write settled in 254 to 256 ns at ss_cold on the typical cell, and
+a 0.5 pF reservoir still gave 231 ns typical and up to 248 ns in six mismatch samples. We keep the 1 pF reservoir.
+
+**A 1 pF reservoir makes the float slow at fs_cold.** A lone contending cell pulls the 1 pF down by only about
+30 mV in the 125 ns of the float, not the 100 mV of the plan. With 0.9 um access devices the typical cell needed
+the float (the held write never completed), but 3 of 30 samples at fs_cold did not flip before P3, and at
+1.0 um 2 of 30 still missed. At 1.05 um every sample writes, and the float shortens the typical single-bit write
+at fs_cold from 152.5 to 137.8 ns (write_float, signoff sim at fs_cold). So the float now helps the slow cells of the distribution and
+hardly the typical one, and write_needs_float is pending.
+
+| reservoir | access | fs_cold, single bit, typical, held low | fs_cold, single bit, worst of 30 | ss_cold, whole row |
+|---|---|---|---|---|
+| none | 0.6 um | never completes | not run | 254 ns typical |
+| 0.5 pF | 0.8 um | never completes | not run | 231 ns typical, 248 ns worst of 6 |
+| 1 pF | 0.9 um | never completes | 3 samples never complete | 234 ns worst of 6 |
+| 1 pF | 1.0 um | 224.7 ns (float 149.8 ns) | 2 samples never complete | not run |
+| 1 pF | 1.05 um | 152.5 ns (float 137.8 ns) | 214.2 ns | 242.5 ns worst of 30 |
+
+The sizing sweeps ran the write_far and write_float decks directly in ngspice, on the typical models or on a few
+mismatch draws of their own. The 30-sample figures are `signoff sim` runs of write_far.
+
+**Row restore.** After P3 the header restores vvdd and the new high nodes follow through their pull-ups. With the
+1 pF reservoir, headers of 12, 16 and 24 um gave 236, 234 and 232 ns for the whole-row write at ss_cold on one
+mismatch draw, and without a reservoir 8 um against 4 um saved 9 ns. The header is 16/0.35. Note that the
+decoder's flt path (float_en level-down, NAND2 with its 0.84 um PMOS, inverter) takes about 16 ns from P3 at
+ss_cold, a quarter of the restore phase.
+
+**Write results.** `signoff sim` of write_far with 30 samples, after the changes above:
+
+| corner | single bit, worst | whole row, worst | slowest write |
+|---|---|---|---|
+| fs_cold | 214.2 ns (sample 19) | 211.5 ns | 214.2 ns |
+| ss_cold | 142.1 ns | 242.5 ns (sample 21) | 242.5 ns |
+
+The whole-row write at ss_cold has only 7.5 ns of margin (mean 229 ns, sigma 5 ns). Most of it is fixed by the
+sequence: P3 at 187.5 ns, 16 ns through the decoder's flt path, then the restore.
+
+**Lowest write supply.** At tt the float makes no difference (vvdd droops 2 to 3 mV). write_float at tt swept
+over vdd gives the single-bit write 141.2 ns with the float and 139.2 ns without at 0.5 V, 304.2 and 297.2 ns at
+0.45 V, and no write at 0.4 V. write_far at tt with 2 samples writes the whole row in 240 ns at 0.5 V and in up
+to 347 ns at 0.45 V. So a row writes within the 250 ns access down to 0.5 V, with or without the float, and
+completes late down to 0.45 V.
 
 **Read buffer too weak.** The standard-Vt M7 and M8 at L = 0.15 sank 1.7 nA at ss_cold and 23 nA at tt, so rbl never
 reached the sense threshold before P4 and every zero read failed at tt, ss_cold and fs_cold (column_read). M7, M8
@@ -70,6 +121,19 @@ impossible delay at reset, because the delay must exceed the clock bridge's. The
 **Whole-macro run time.** A whole-macro transient takes about 9 minutes on one thread at tt for the 17.5 us function
 run (signoff sim, function, tt), against the 5 minutes the plan allows. KLU and device bypass gave a factor of two,
 and a 5 ns step limit a further 30%. Each time point costs about 45 ms for the 3,400 transistors.
+
+**write_far run time.** A write_far sample of the first cut took about 34 CPU-seconds on our shared machine (four
+samples at fs_cold with signoff sim), and the whole-row writes double the simulated time. Most of the cost was
+not the transient. ngspice expands subcircuit instances in a time that grows with about the square of their number (100,
+400 and 800 kit transistors took 0.5, 4.1 and 20 s to expand), and the 440 transistors of the 16-row decoder were
+half of the bench. The write benches now share a rig with both predecoders and the row 15 driver only, and the
+other 15 rows stand as their gate loads (measured per row at tt). This moved the write figures by at most 0.5 ns
+on the first-cut cell. The step limit is 2 ns, and each write is timed to the first settled point after the last
+unsettled one, so the step can only lengthen it (at most 1.9 ns against a 0.5 ns step). A sample with four
+accesses now takes about 12.6 CPU-seconds under the same load.
+
+**ngspice start-up file.** The write decks run directly with the default start-up file drew different mismatch
+samples than under `signoff sim`, which sets ngbehavior=hsa. Sample numbers only match when the same file is used.
 
 **ngspice measures.** `.meas` lines with comparisons in `param=` fail, and `.meas` results are not visible in
 `.control`, so the block benches take all figures with `meas` inside `.control`. A failed write or read prints the
