@@ -2,8 +2,8 @@
 //
 // Each access takes eight tile clock periods (P0 to P7) from the edge that
 // takes the request, and the macro enables follow a fixed phase table. The read
-// word line alone is launched on the falling edge, half a phase ahead of the
-// precharge release, so that the word line is up when the bit line is let go. A sleep
+// word line and the row float are launched on the falling edge, half a phase
+// ahead of the precharge release and of the write word line's fall. A sleep
 // request taken in idle raises hold, then sleep, then asleep, after which the
 // tile may lower the supply; when sleep_req falls we clear sleep and asleep and
 // keep hold for ten phases while the periphery supply returns. Reset leaves the
@@ -127,9 +127,7 @@ module sequencer (
             precharge_b <= state_next == Access && !write_next &&
                            phase_next >= 4'd1 && phase_next <= 4'd4;
 
-            // Write: P1 to P2 row float, P1 to P3 write word line
-            float_en    <= state_next == Access && write_next &&
-                           phase_next >= 4'd1 && phase_next <= 4'd2;
+            // Write: P1 to P3 write word line
             wwl_en      <= state_next == Access && write_next &&
                            phase_next >= 4'd1 && phase_next <= 4'd3;
 
@@ -144,12 +142,20 @@ module sequencer (
         end
     end
 
-    // Read word line, from the falling edge in P0 to the falling edge in P3
-    // The previous row may still be selected when it rises, which is harmless
-    // because precharge holds every read bit line until P1.
+    // Read word line and row float on the falling edge
+    // The read word line is up from mid P0 to mid P3. The previous row may still
+    // be selected when it rises, which is harmless because precharge holds every
+    // read bit line until P1. The row float runs from mid P0 to mid P2, so that
+    // the row supply is restored a phase and a half before the write word line
+    // falls; the old row floating briefly at the start draws nothing.
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) rwl_en <= 1'b0;
-        else        rwl_en <= state == Access && !write && phase <= 4'd2;
+        if (!rst_n) begin
+            rwl_en   <= 1'b0;
+            float_en <= 1'b0;
+        end else begin
+            rwl_en   <= state == Access && !write && phase <= 4'd2;
+            float_en <= state == Access && write && phase <= 4'd1;
+        end
     end
 
 endmodule
