@@ -97,9 +97,30 @@ ss_cold, where its threshold is only about 190 mV.
 **Read glitch.** The latch is transparent from P1, while rbl is still precharged, so dout pulses high during a zero
 read that follows a zero. The access time includes it because it is measured to the last time a bit leaves its band.
 
-**dout clamp contention, open.** While hold is high and vddp is up (the 625 ns of the wake), the dout buffer
-outdrives the minimum-size clamp, and dout stays near vdd (control_smoke). The fix is to gate the dout buffer with
-hold inside the read column. Until then dout is only guaranteed low while vddp is down.
+**dout clamp contention.** While hold was high and vddp up (the 625 ns of the wake), the dout buffer outdrove the
+minimum-size clamp and dout stayed near vdd (control_smoke). The dout stage is now a NOR of the latch output and hold,
+so hold turns its pull-up off and its own pull-down keeps dout low with or without vddp. control_smoke at ss_cold gives
+0.2 mV on dout during the hold (row dout_held_low, 60 mV at most).
+
+**Read access short of margin.** The first cut read in 192.9 ns at ss_cold, and 5 fF more on each rbl pushed it past
+200 ns. Three changes brought the column read of a lone zero at ss_cold from 182 ns to 137 ns, with the rbl route to
+the column estimated at 10 fF on top of 1 fF a cell (column_read, `signoff sim` at ss_cold):
+- M8 and M10 at 2/0.35 in place of 0.42/0.35 and 0.42/0.5, which do not load rbl (about 20 ns).
+- the dout stage taken from the latch through a buffer and the hold NOR, in place of three inverters (a few ns).
+- the read word line launched on the falling clock edge in P0, half a phase before precharge lets rbl go at P1.
+  The word line and the selected cell's qbb are settled when the discharge starts, which saves the 13 ns rise of
+  rwl and the slow start of the stack (about 27 ns). The previous row may still fire while rwl_en rises, but
+  precharge holds rbl until P1. column_read switches the address from row 1, whose cells would discharge the lone-one
+  column, to row 0 at P0: row 1's word line peaks at 1.5 mV at the worst corner.
+
+**Read under mismatch.** With 20 samples a corner the slowest lone-zero read through the whole column path from the P0
+edge was 162.6 ns at ss_cold (sigma 10.8 ns), 127.2 ns at fs_cold and 78.7 ns at sf_hot, and the smallest keeper
+margin 122 mV at fs_cold (column_read, `signoff sim --samples 20` on the schematic cells with estimated loads). Wider
+M8 and M10 also narrowed the spread: the first cut had a sigma of 15.8 ns at ss_cold.
+
+**column_read cost.** With the whole row decoder, 14 more read columns and 28 more cells as loads the bench took 53 s
+a run, so 60 mismatch runs would have cost most of an hour. The bench now keeps both predecoders and rows 0 and 1, and
+the rest of the decoder, the other columns and the other cells of both rows are gate-load estimates (9 s a run).
 
 ## Periphery header and control
 
