@@ -74,3 +74,32 @@ signoff/sram16x16.toml``.
      - a registered asleep output, set once sleep is high; the supply may be below 0.6 V only while asleep is set;
        ready is high only when a request will be taken
      - sleep (the measurement fails the run if vdd drops while asleep is low)
+   * - Read access had 7 ns of margin at ss_cold, and 5 fF more on each rbl pushed the march past 200 ns, so the
+       extracted array would miss the limit
+     - critical
+     - M8 and M10 widened, the dout stage shortened, and the read word line launched half a phase ahead of the
+       precharge release so that rbl discharges from P1 at full current
+     - march on the extracted array (row read_access), column_read (rows column_read_slowest and
+       rwl_before_release in control_smoke)
+   * - Read access was never run under mismatch, and 4 of 20 lone-zero reads at ss_cold took over 200 ns
+     - critical
+     - the changes above, with a column bench through the real row path from the P0 edge
+     - column_read with 20 samples at ss_cold, fs_cold and sf_hot (row column_read_slowest)
+   * - The 1 pF reservoir held vvdd within 5 mV while the row floated, so the write passed on sizing alone and the
+       float did nothing
+     - major
+     - reservoir removed, the row float moved to mid P0 to mid P2 so that the row supply is restored before the
+       word line falls, and the access devices sized so that the write at fs_cold needs the float
+     - write_far (single-bit and whole-row writes, 30 samples a corner), write_float (row write_needs_float)
+   * - dout fought its clamp while hold was high with vddp up in the wake
+     - minor
+     - the dout stage is a NOR of the latch output and hold
+     - control_smoke (row dout_held_low)
+   * - Retention current at 70 C was not stated
+     - minor
+     - a printed row at 0.4 V and 70 C at tt and ff_hot
+     - retention (row retention_hot)
+   * - CI took 182 CPU-minutes before the layout and its extracted benches were added
+     - major
+     - step limits and saved vectors per deck, a digital tile clock, smaller block benches
+     - the CPU time printed at the end of .ci/run
