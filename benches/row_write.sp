@@ -24,11 +24,11 @@ x15 wbl15 wblb15 wwl rwl rbl15 vvdd vdd 0 bitcell10t
 xheader flt vvdd vdd row_header
 
 * word line and float drivers
-* Inputs switch at P1 = 62.5 ns, P3 = 187.5 ns and P4 = 250 ns of each 500 ns access.
+* wwl follows P1 = 62.5 ns and P4 = 250 ns, flt mid P0 = 31.25 ns and mid P2 = 156.25 ns of each 500 ns access.
 vwwl_in wwl_src 0 pwl(0 {vdd} 62.5n {vdd} 63.5n 0 250n 0 251n {vdd} 562.5n {vdd} 563.5n 0 750n 0 751n {vdd})
 rwwl_in wwl_src wwl_b 1k
 xwwl wwl_b wwl vdd 0 row_write_inverter
-vflt_in flt_src 0 pwl(0 {vdd} 62.5n {vdd} 63.5n 0 187.5n 0 188.5n {vdd} 562.5n {vdd} 563.5n 0 687.5n 0 688.5n {vdd})
+vflt_in flt_src 0 pwl(0 {vdd} 31.25n {vdd} 32.25n 0 156.25n 0 157.25n {vdd} 531.25n {vdd} 532.25n 0 656.25n 0 657.25n {vdd})
 rflt_in flt_src flt_b 1k
 xflt flt_b flt vdd 0 row_write_inverter
 rrwl rwl 0 10k

@@ -2,9 +2,9 @@
 .include $ROOT/benches/write_rig.inc
 
 * accesses at P0 = 100, 600, 1100 and 1600 ns
-* float_en and wwl_en rise at P1, float_en falls at P3 and wwl_en at P4 of each access.
+* float_en is high from mid P0 to mid P2, wwl_en from P1 to P4, as the sequencer launches them.
 vaddr addr_src 0 pwl(0 0 100n 0 101n {vddh})
-vfloat float_src 0 pwl(0 0 162.5n 0 163.5n {vddh} 287.5n {vddh} 288.5n 0 662.5n 0 663.5n {vddh} 787.5n {vddh} 788.5n 0 1162.5n 0 1163.5n {vddh} 1287.5n {vddh} 1288.5n 0 1662.5n 0 1663.5n {vddh} 1787.5n {vddh} 1788.5n 0)
+vfloat float_src 0 pwl(0 0 131.25n 0 132.25n {vddh} 256.25n {vddh} 257.25n 0 631.25n 0 632.25n {vddh} 756.25n {vddh} 757.25n 0 1131.25n 0 1132.25n {vddh} 1256.25n {vddh} 1257.25n 0 1631.25n 0 1632.25n {vddh} 1756.25n {vddh} 1757.25n 0)
 vwwl wwl_src 0 pwl(0 0 162.5n 0 163.5n {vddh} 350n {vddh} 351n 0 662.5n 0 663.5n {vddh} 850n {vddh} 851n 0 1162.5n 0 1163.5n {vddh} 1350n {vddh} 1351n 0 1662.5n 0 1663.5n {vddh} 1850n {vddh} 1851n 0)
 
 * data: bit 0 alone flips in the first two accesses, every bit in the last two

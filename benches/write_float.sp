@@ -5,7 +5,7 @@
 
 * accesses at P0 = 100 and 600 ns
 vaddr addr_src 0 pwl(0 0 100n 0 101n {vddh})
-vfloat float_src 0 pwl(0 0 162.5n 0 163.5n {float_on*vddh} 287.5n {float_on*vddh} 288.5n 0 662.5n 0 663.5n {float_on*vddh} 787.5n {float_on*vddh} 788.5n 0)
+vfloat float_src 0 pwl(0 0 131.25n 0 132.25n {float_on*vddh} 256.25n {float_on*vddh} 257.25n 0 631.25n 0 632.25n {float_on*vddh} 756.25n {float_on*vddh} 757.25n 0)
 vwwl wwl_src 0 pwl(0 0 162.5n 0 163.5n {vddh} 350n {vddh} 351n 0 662.5n 0 663.5n {vddh} 850n {vddh} 851n 0)
 vdin0 din0_src 0 pwl(0 0 100n 0 101n {vddh} 600n {vddh} 601n 0)
 veven even_src 0 0
@@ -72,7 +72,7 @@ foreach float 1 0
     let t_write = 500
   end
   * vvdd droop while the first write floats the row
-  let droop = (v(vdd)[start1] - vecmin(v(vvdd15) + (time lt 162.5n) + (time gt 287.5n))) * 1e3
+  let droop = (v(vdd)[start1] - vecmin(v(vvdd15) + (time lt 131.25n) + (time gt 256.25n))) * 1e3
   if $float > 0
     set t_float = "$&t_write"
     set droop_float = "$&droop"

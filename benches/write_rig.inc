@@ -39,10 +39,11 @@ cwire_wwl_en wwl_en_l 0 8f
 cwire_float_en float_en_l 0 8f
 
 * rows 0 to 14 of the decoder, unselected: 3.2 fF a select input, and
-* 3.2, 6.3 and 3.2 fF on rwl_en, wwl_en and float_en for each row (tt)
+* 3.2, 6.3 and 4.5 fF on rwl_en, wwl_en and float_en for each row (tt; float_en
+* scaled from the 3.2 fF of the first float NAND2 by gate width)
 cgate_rwl_en rwl_en_l 0 48f
 cgate_wwl_en wwl_en_l 0 95f
-cgate_float_en float_en_l 0 48f
+cgate_float_en float_en_l 0 68f
 cgate_pl0 pl0 0 13f
 cgate_pl1 pl1 0 13f
 cgate_pl2 pl2 0 13f
@@ -107,76 +108,82 @@ xcell13 wbl13 wblb13 wwl15 rwl15 rbl13 vvdd15 vdd 0 bitcell10t
 xcell14 wbl14 wblb14 wwl15 rwl15 rbl14 vvdd15 vdd 0 bitcell10t
 xcell15 wbl15 wblb15 wwl15 rwl15 rbl15 vvdd15 vdd 0 bitcell10t
 
-* row 15 wire, estimated at 1.4 fF a cell, and each column's own share of the bit lines
-cwire_wwl15 wwl15 0 22.4f
-cwire_rwl15 rwl15 0 22.4f
-cwire_vvdd15 vvdd15 0 22.4f
-cwire_wbl0 wbl0 0 1f
-cwire_wblb0 wblb0 0 1f
-cwire_wbl1 wbl1 0 1f
-cwire_wblb1 wblb1 0 1f
-cwire_wbl2 wbl2 0 1f
-cwire_wblb2 wblb2 0 1f
-cwire_wbl3 wbl3 0 1f
-cwire_wblb3 wblb3 0 1f
-cwire_wbl4 wbl4 0 1f
-cwire_wblb4 wblb4 0 1f
-cwire_wbl5 wbl5 0 1f
-cwire_wblb5 wblb5 0 1f
-cwire_wbl6 wbl6 0 1f
-cwire_wblb6 wblb6 0 1f
-cwire_wbl7 wbl7 0 1f
-cwire_wblb7 wblb7 0 1f
-cwire_wbl8 wbl8 0 1f
-cwire_wblb8 wblb8 0 1f
-cwire_wbl9 wbl9 0 1f
-cwire_wblb9 wblb9 0 1f
-cwire_wbl10 wbl10 0 1f
-cwire_wblb10 wblb10 0 1f
-cwire_wbl11 wbl11 0 1f
-cwire_wblb11 wblb11 0 1f
-cwire_wbl12 wbl12 0 1f
-cwire_wblb12 wblb12 0 1f
-cwire_wbl13 wbl13 0 1f
-cwire_wblb13 wblb13 0 1f
-cwire_wbl14 wbl14 0 1f
-cwire_wblb14 wblb14 0 1f
-cwire_wbl15 wbl15 0 1f
-cwire_wblb15 wblb15 0 1f
+* row 15 wire, from the extraction of the drawn array
+* vvdd runs next to the vdd rail, which takes 21.9 of its 39.5 fF.
+cwire_wwl15 wwl15 0 35f
+cwire_rwl15 rwl15 0 33f
+cwire_vvdd15 vvdd15 0 17.6f
+ccouple_vvdd15 vvdd15 vdd 21.9f
 
-* the other 15 cells of each column: 0.78 fF of access junction and 1 fF of wire each
-cwbl0 wbl0 0 26f
-cwblb0 wblb0 0 26f
-cwbl1 wbl1 0 26f
-cwblb1 wblb1 0 26f
-cwbl2 wbl2 0 26f
-cwblb2 wblb2 0 26f
-cwbl3 wbl3 0 26f
-cwblb3 wblb3 0 26f
-cwbl4 wbl4 0 26f
-cwblb4 wblb4 0 26f
-cwbl5 wbl5 0 26f
-cwblb5 wblb5 0 26f
-cwbl6 wbl6 0 26f
-cwblb6 wblb6 0 26f
-cwbl7 wbl7 0 26f
-cwblb7 wblb7 0 26f
-cwbl8 wbl8 0 26f
-cwblb8 wblb8 0 26f
-cwbl9 wbl9 0 26f
-cwblb9 wblb9 0 26f
-cwbl10 wbl10 0 26f
-cwblb10 wblb10 0 26f
-cwbl11 wbl11 0 26f
-cwblb11 wblb11 0 26f
-cwbl12 wbl12 0 26f
-cwblb12 wblb12 0 26f
-cwbl13 wbl13 0 26f
-cwblb13 wblb13 0 26f
-cwbl14 wbl14 0 26f
-cwblb14 wblb14 0 26f
-cwbl15 wbl15 0 26f
-cwblb15 wblb15 0 26f
+* bit line wire, extracted
+cwire_wbl0 wbl0 0 16.9f
+cwire_wblb0 wblb0 0 16.9f
+cwire_wbl1 wbl1 0 16.9f
+cwire_wblb1 wblb1 0 16.9f
+cwire_wbl2 wbl2 0 16.9f
+cwire_wblb2 wblb2 0 16.9f
+cwire_wbl3 wbl3 0 16.9f
+cwire_wblb3 wblb3 0 16.9f
+cwire_wbl4 wbl4 0 16.9f
+cwire_wblb4 wblb4 0 16.9f
+cwire_wbl5 wbl5 0 16.9f
+cwire_wblb5 wblb5 0 16.9f
+cwire_wbl6 wbl6 0 16.9f
+cwire_wblb6 wblb6 0 16.9f
+cwire_wbl7 wbl7 0 16.9f
+cwire_wblb7 wblb7 0 16.9f
+cwire_wbl8 wbl8 0 16.9f
+cwire_wblb8 wblb8 0 16.9f
+cwire_wbl9 wbl9 0 16.9f
+cwire_wblb9 wblb9 0 16.9f
+cwire_wbl10 wbl10 0 16.9f
+cwire_wblb10 wblb10 0 16.9f
+cwire_wbl11 wbl11 0 16.9f
+cwire_wblb11 wblb11 0 16.9f
+cwire_wbl12 wbl12 0 16.9f
+cwire_wblb12 wblb12 0 16.9f
+cwire_wbl13 wbl13 0 16.9f
+cwire_wblb13 wblb13 0 16.9f
+cwire_wbl14 wbl14 0 16.9f
+cwire_wblb14 wblb14 0 16.9f
+cwire_wbl15 wbl15 0 16.9f
+cwire_wblb15 wblb15 0 16.9f
+
+* access devices of the other 15 cells of each column, off, for their junctions
+* One device 15 times the width of M5 stands for them. Keep it in step with the cell.
+.param access_w=0.9 others_w={15*access_w} others_ad={15*0.29*access_w} others_pd={15*(2*access_w+0.58)}
+xothers_wbl0 wbl0 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb0 wblb0 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl1 wbl1 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb1 wblb1 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl2 wbl2 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb2 wblb2 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl3 wbl3 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb3 wblb3 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl4 wbl4 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb4 wblb4 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl5 wbl5 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb5 wblb5 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl6 wbl6 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb6 wblb6 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl7 wbl7 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb7 wblb7 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl8 wbl8 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb8 wblb8 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl9 wbl9 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb9 wblb9 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl10 wbl10 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb10 wblb10 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl11 wbl11 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb11 wblb11 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl12 wbl12 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb12 wblb12 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl13 wbl13 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb13 wblb13 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl14 wbl14 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb14 wblb14 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wbl15 wbl15 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
+xothers_wblb15 wblb15 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
 
 * read bit lines at precharge
 rrbl0 rbl0 vdd 100k

@@ -12,11 +12,10 @@ xm3 q qb vvdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.
 xm4 qb q vvdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * write access
-* Small on purpose, so that at fs_cold the cell only just wins against its pull-up with the
-* header on and the drooping vvdd of a floating row helps the slow cells. At 0.95 um the
-* typical cell needs the float, but with the 1 pF reservoir some cells then miss P3.
-xm5 wbl wwl q vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.5 ad=0.305 as=0.305 pd=2.68 ps=2.68
-xm6 wblb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.5 ad=0.305 as=0.305 pd=2.68 ps=2.68
+* Small on purpose. At fs_cold the typical cell cannot flip against its pull-up with the
+* header on (up to 0.95 um), and needs the droop of the floating vvdd to win.
+xm5 wbl wwl q vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xm6 wblb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * read buffer
 * Low-Vt throughout: the standard-Vt stack sank under 2 nA at ss_cold and never pulled rbl

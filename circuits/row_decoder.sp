@@ -58,8 +58,10 @@ xrn rwl_en sel rwlb vddp vss rowdec_nand2
 xri rwlb rwl vddp vss rowdec_inv wp=4 wn=2
 xwn wwl_en sel wwlb vddp vss rowdec_nand2 wp=1.5 wn=4
 xwi wwlb wwl vddp vss rowdec_inv wp=12 wn=6
-xfn float_en sel fltb vddp vss rowdec_nand2
-xfi fltb flt vddp vss rowdec_inv wp=4 wn=2
+
+* The flt stage is sized for its fall, which starts the restore of the row supply.
+xfn float_en sel fltb vddp vss rowdec_nand2 wp=2 wn=2
+xfi fltb flt vddp vss rowdec_inv wp=4 wn=4
 .ends rowdec_row
 
 .subckt row_decoder a0 a1 a2 a3 rwl_en wwl_en float_en

@@ -16,7 +16,7 @@ signoff/sram16x16.toml``.
      - Covered by
    * - Write of a one into row 15: float_en fell at P4 and wwl at P5, so the cell could not settle within 250 ns
      - critical
-     - float_en falls at P3 and wwl_en at P4, the restore happens inside P3
+     - float_en falls at mid P2 and wwl_en at P4, so vvdd is restored a phase and a half before the word line falls
      - write_far (row write_far, every corner and mismatch), control_smoke (row float_before_wwl)
    * - Standard-Vt PMOS (0.86 V) and a high-Vt periphery header are deep in sub-threshold at 0.6 V, and vddp sags
        on the precharge refill at ss_cold

@@ -32,10 +32,9 @@ so accesses run at 2 MHz. Every output comes from a register.
 
 | phase | read | write |
 |---|---|---|
-| P0 | address registered, precharge on | address and data registered, precharge on |
-| P1 | precharge off, rwl_en and latch_en high | float_en and wwl_en high |
-| P2, P3 | rbl evaluates, dout follows | the cell flips on its floating row supply |
-| P3 | | float_en low, the row supply is restored while wwl is still high |
+| P0 | address registered, precharge on | address and data registered, precharge on, float_en high from mid P0 |
+| P1 | precharge off, rwl_en and latch_en high | wwl_en high, the cell flips on its floating row supply |
+| P2, P3 | rbl evaluates, dout follows | float_en low from mid P2, the row supply is restored while wwl is still high |
 | P4 | latch_en and rwl_en low, data held | wwl_en low |
 | P5 to P7 | precharge on | idle |
 

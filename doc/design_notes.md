@@ -21,59 +21,64 @@ took up to 215 ns at fs_cold under mismatch, because the other 15 cells hold the
 bit lines. The access devices were then made three times the pull-up width.
 
 **Writing a whole row drooped vvdd.** With every bit flipping, 16 new high nodes charge from the floating vvdd,
-which fell to 0.45 V, and a 1/0.5 header restored it slowly (300 to 345 ns at ss_cold). The row header became
-4/0.35 with about 1 pF of MIM from vvdd to vdd.
+which fell to 0.45 V, and a 1/0.5 header restored it slowly (300 to 345 ns at ss_cold). The first fix was a 4/0.35
+header with about 1 pF of MIM from vvdd to vdd.
 
 **The row float did nothing.** With 2.5 um access devices the cell flipped within 20 ns of the word line with
 vvdd hardly moving, and write_far gave the same time with float_en held low (89.7 against 89.2 ns at fs_cold).
-Removing the reservoir alone did not change that (vvdd drooped 22 mV). The access devices are now 1.05/0.5. The
-write_float testbench compares the single-bit write with and without the float at fs_cold, and its row
-write_needs_float fails when the float stops shortening the write.
+The access devices were made 1.05/0.5, and the write_float testbench now compares the single-bit write with and
+without the float at fs_cold. Its row write_needs_float fails when the float stops shortening the write.
 
-**Without a reservoir the whole-row write misses at ss_cold.** With no MIM and 0.6 to 1.5 um access devices, the
-16 new high nodes pull the floating vvdd down to 0.40 V, the new high nodes reach only 0.2 V by P3, and the 0.84/1
-pull-ups then need about 45 ns after the restore. The write settled in 254 to 256 ns at ss_cold on the typical cell, and
-a 0.5 pF reservoir still gave 231 ns typical and up to 248 ns in six mismatch samples. We keep the 1 pF reservoir.
+**The reservoir kept the float from working.** A lone contending cell pulls 1 pF down by only about 30 mV, so with
+1.05 um access devices the float shortened the typical single-bit write at fs_cold from 152.5 to 137.8 ns (ratio
+1.11), and smaller access devices let 2 or 3 of 30 samples miss P3. The MIM also failed LVS, since the drawn array
+has the header switch only. Without it, the whole-row write at ss_cold needed 254 to 256 ns while the float still
+ran from P1 to P3, because the restore started only at P3 plus 16 ns. The sequencer now floats the row from mid P0
+to mid P2 (the row floating before the word line draws nothing), which moves the restore 31 ns earlier. The row
+header is the 16/0.35 switch alone.
 
-**A 1 pF reservoir makes the float slow at fs_cold.** A lone contending cell pulls the 1 pF down by only about
-30 mV in the 125 ns of the float, not the 100 mV of the plan. With 0.9 um access devices the typical cell needed
-the float (the held write never completed), but 3 of 30 samples at fs_cold did not flip before P3, and at
-1.0 um 2 of 30 still missed. At 1.05 um every sample writes, and the float shortens the typical single-bit write
-at fs_cold from 152.5 to 137.8 ns (write_float, signoff sim at fs_cold). So the float now helps the slow cells of the distribution and
-hardly the typical one, and write_needs_float is pending.
+**With no reservoir the cell wrote without the float.** At 1.05 um the typical single-bit write at fs_cold took
+152.6 ns with float_en held low and 166.2 ns with the float, which only added the restore (ratio 0.92, write_float
+under `signoff sim` at fs_cold). Held low, the typical cell still flips at 1.0 um (226 ns) but never at 0.95 um or
+below. The access devices are now 0.9/0.5. The float then writes in 167.2 ns with a 69 mV droop, and the held write
+never completes (float_gain 2.99). Between 0.8 and 1.05 um the whole-row time at ss_cold did not change.
 
-| reservoir | access | fs_cold, single bit, typical, held low | fs_cold, single bit, worst of 30 | ss_cold, whole row |
-|---|---|---|---|---|
-| none | 0.6 um | never completes | not run | 254 ns typical |
-| 0.5 pF | 0.8 um | never completes | not run | 231 ns typical, 248 ns worst of 6 |
-| 1 pF | 0.9 um | never completes | 3 samples never complete | 234 ns worst of 6 |
-| 1 pF | 1.0 um | 224.7 ns (float 149.8 ns) | 2 samples never complete | not run |
-| 1 pF | 1.05 um | 152.5 ns (float 137.8 ns) | 214.2 ns | 242.5 ns worst of 30 |
+**Row restore.** After float_en falls, the float_en level-down takes about 7 ns at ss_cold and the decoder's NAND2
+and inverter another 8 ns. The header then brings vvdd back in about 5 ns, and the new high nodes charge from about
+0.18 V through their pull-ups. qb carries the read buffer's gates and is the slow side. The slowest qb of a sample
+needs up to 50 ns and sets the whole-row time. A float NAND2 of 2/2 and inverter of 4/4 (from 0.84/2 and 4/2) took
+1.5 to 6 ns off six mismatch draws (220.0 against 226.0 ns on the worst). A 24 um header saved about 2 ns more and
+16/16 float_en level-downs about 1 ns. We kept the 16 um header, because its width sets the width of the array.
 
-The sizing sweeps ran the write_far and write_float decks directly in ngspice, on the typical models or on a few
-mismatch draws of their own. The 30-sample figures are `signoff sim` runs of write_far.
+**Write results.** `signoff sim` of write_far with 30 samples at each corner:
 
-**Row restore.** After P3 the header restores vvdd and the new high nodes follow through their pull-ups. With the
-1 pF reservoir, headers of 12, 16 and 24 um gave 236, 234 and 232 ns for the whole-row write at ss_cold on one
-mismatch draw, and without a reservoir 8 um against 4 um saved 9 ns. The header is 16/0.35. Note that the
-decoder's flt path (float_en level-down, NAND2 with its 0.84 um PMOS, inverter) takes about 16 ns from P3 at
-ss_cold, a quarter of the restore phase.
-
-**Write results.** `signoff sim` of write_far with 30 samples, after the changes above:
-
-| corner | single bit, worst | whole row, worst | slowest write |
+| corner | single bit, worst | whole row, worst | slowest write, worst |
 |---|---|---|---|
-| fs_cold | 214.2 ns (sample 19) | 211.5 ns | 214.2 ns |
-| ss_cold | 142.1 ns | 242.5 ns (sample 21) | 242.5 ns |
+| fs_cold | 178.3 ns | 174.8 ns | 178.3 ns (sample 30) |
+| ss_cold | 152.1 ns | 228.0 ns | 228.0 ns (sample 15) |
+| tt | 88.5 ns | 175.0 ns | 175.0 ns |
+| ff_hot | 77.8 ns | 165.2 ns | 165.2 ns |
+| sf_hot | 93.3 ns | 181.3 ns | 181.3 ns |
 
-The whole-row write at ss_cold has only 7.5 ns of margin (mean 229 ns, sigma 5 ns). Most of it is fixed by the
-sequence: P3 at 187.5 ns, 16 ns through the decoder's flt path, then the restore.
+The slowest write of a sample at ss_cold spans 213.9 to 228.0 ns (sigma 3.9 ns), which leaves 22 ns of margin.
+The sizing sweeps ran the write_far and write_float decks directly in ngspice on decks that `signoff sim` had
+written, with the same seeds.
 
-**Lowest write supply.** At tt the float makes no difference (vvdd droops 2 to 3 mV). write_float at tt swept
-over vdd gives the single-bit write 141.2 ns with the float and 139.2 ns without at 0.5 V, 304.2 and 297.2 ns at
-0.45 V, and no write at 0.4 V. write_far at tt with 2 samples writes the whole row in 240 ns at 0.5 V and in up
-to 347 ns at 0.45 V. So a row writes within the 250 ns access down to 0.5 V, with or without the float, and
-completes late down to 0.45 V.
+**Lowest write supply.** The write_far deck run directly at tt on the typical models, with the float and with
+float_en held low, over vdd:
+
+| vdd | with the float | float_en held low |
+|---|---|---|
+| 0.6 V | 171.8 ns | 87.6 ns |
+| 0.5 V | 201.4 ns | 147.0 ns |
+| 0.475 V | 219.7 ns | 199.7 ns |
+| 0.46 V | 259.5 ns | 259.5 ns |
+| 0.45 V | 331.4 ns | 329.4 ns |
+| 0.4 V | no write | no write |
+
+So at tt a row writes within the 250 ns access down to 0.475 V with or without the float, and completes late down to
+0.45 V. The float costs time at tt, because vvdd must be restored after it, and the single-bit write is the slower
+one at 0.46 V and below.
 
 **Read buffer too weak.** The standard-Vt M7 and M8 at L = 0.15 sank 1.7 nA at ss_cold and 23 nA at tt, so rbl never
 reached the sense threshold before P4 and every zero read failed at tt, ss_cold and fs_cold (column_read). M7, M8
@@ -131,6 +136,12 @@ other 15 rows stand as their gate loads (measured per row at tt). This moved the
 on the first-cut cell. The step limit is 2 ns, and each write is timed to the first settled point after the last
 unsettled one, so the step can only lengthen it (at most 1.9 ns against a 0.5 ns step). A sample with four
 accesses now takes about 12.6 CPU-seconds under the same load.
+
+**Write rig loads.** The rig now takes its line loads from the extraction of the drawn array: 35 fF on wwl, 33 fF
+on rwl, 39.5 fF on vvdd (21.9 fF of it to vdd) and 16.9 fF of wire on each bit line. The access junctions of the
+other 15 cells of a column are one off device of 15 times the width of M5, which must follow the cell. A write_far
+sample takes 10.9 CPU-seconds alone at ss_cold, and about 17.5 s each when `signoff sim` runs 30 of them on the
+shared machine.
 
 **ngspice start-up file.** The write decks run directly with the default start-up file drew different mismatch
 samples than under `signoff sim`, which sets ngbehavior=hsa. Sample numbers only match when the same file is used.

@@ -43,11 +43,11 @@ wire than q (3.8 against 2.1 fF).
 
 ## Row header and array
 
-Each row_header is one PMOS, 4/0.35 um now, in its row's half of the n-well band at the left end of the row. Its gate
+Each row_header is one PMOS, 16/0.35 um now, in its row's half of the n-well band at the left end of the row. Its gate
 contact, flt, is at the far left. Two met1 straps between the headers and column 0 join every vss line and every vdd
 line. Even rows and columns are placed as drawn and odd ones mirrored, so row r has its bit line edge at the bottom
-when r is even. The array with headers and straps is 154.8 by 72.9 um (11,289 um2), of which the cells take 146.6
-by 72.3 um.
+when r is even. The array with headers and straps is 166.8 by 72.9 um (12,164 um2), and the bounding box of the cell
+instances is 147.1 by 72.9 um (make layout, with 0.9 um access devices).
 
 | ports | layer | pin |
 |---|---|---|
