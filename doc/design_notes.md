@@ -47,7 +47,7 @@ never completes (float_gain 2.99). Between 0.8 and 1.05 um the whole-row time at
 and inverter another 8 ns. The header then brings vvdd back in about 5 ns, and the new high nodes charge from about
 0.18 V through their pull-ups. qb carries the read buffer's gates and is the slow side. The slowest qb of a sample
 needs up to 50 ns and sets the whole-row time. A float NAND2 of 2/2 and inverter of 4/4 (from 0.84/2 and 4/2) took
-1.5 to 6 ns off six mismatch draws (220.0 against 226.0 ns on the worst). A 24 um header saved about 2 ns more and
+1.3 to 6.0 ns off six mismatch draws at ss_cold (228.0 against 229.4 ns on the slowest). A 24 um header saved about 2 ns more and
 16/16 float_en level-downs about 1 ns. We kept the 16 um header, because its width sets the width of the array.
 
 **Write results.** `signoff sim` of write_far with 30 samples at each corner:
