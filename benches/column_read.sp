@@ -108,19 +108,20 @@ xzero_14 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 xzero_15 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 
 * the other 14 cells of rows 0 and 1, estimated as gate load: 8 fF a cell on rwl (M7 and
-* M10) and 21 fF a cell on wwl (M5 and M6)
+* M10) and 8 fF a cell on wwl (M5 and M6)
 cload_rwl0 rwl0 0 112f
 cload_rwl1 rwl1 0 112f
-cload_wwl0 wwl0 0 294f
-cload_wwl1 wwl1 0 294f
+cload_wwl0 wwl0 0 112f
+cload_wwl1 wwl1 0 112f
 
-* wire, estimated: 1 fF a cell on rbl and 10 fF for the route to the column, 1.4 fF a cell on row lines
-cwire_rbl_one rbl_one 0 26f
-cwire_rbl_zero rbl_zero 0 26f
-cwire_rwl0 rwl0 0 22.4f
-cwire_wwl0 wwl0 0 22.4f
-cwire_rwl1 rwl1 0 22.4f
-cwire_wwl1 wwl1 0 22.4f
+* wire, from the drawn array: 14 fF a column on rbl with 10 fF more for the route to the column,
+* 33 fF on rwl and 35 fF on wwl a row
+cwire_rbl_one rbl_one 0 24f
+cwire_rbl_zero rbl_zero 0 24f
+cwire_rwl0 rwl0 0 33f
+cwire_wwl0 wwl0 0 35f
+cwire_rwl1 rwl1 0 33f
+cwire_wwl1 wwl1 0 35f
 
 * stored data
 .ic v(xone_0.q)={vdd} v(xone_0.qb)=0
