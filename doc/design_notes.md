@@ -109,7 +109,8 @@ so hold turns its pull-up off and its own pull-down keeps dout low with or witho
 
 **Read access short of margin.** The first cut read in 192.9 ns at ss_cold, and 5 fF more on each rbl pushed it past
 200 ns. Three changes brought the column read of a lone zero at ss_cold from 182 ns to 137 ns, with the rbl route to
-the column estimated at 10 fF on top of 1 fF a cell (column_read, `signoff sim` at ss_cold):
+the column estimated at 10 fF on top of 1 fF a cell (column_read, `signoff sim` at ss_cold, before the array was
+drawn):
 - M8 and M10 at 2/0.35 in place of 0.42/0.35 and 0.42/0.5, which do not load rbl (about 20 ns).
 - the dout stage taken from the latch through a buffer and the hold NOR, in place of three inverters (a few ns).
 - the read word line launched on the falling clock edge in P0, half a phase before precharge lets rbl go at P1.
@@ -119,9 +120,9 @@ the column estimated at 10 fF on top of 1 fF a cell (column_read, `signoff sim` 
   column, to row 0 at P0: row 1's word line peaks at 1.5 mV at the worst corner.
 
 **Read under mismatch.** With 20 samples a corner the slowest lone-zero read through the whole column path from the P0
-edge was 162.6 ns at ss_cold (sigma 10.8 ns), 127.2 ns at fs_cold and 78.7 ns at sf_hot, and the smallest keeper
-margin 122 mV at fs_cold (column_read, `signoff sim --samples 20` on the schematic cells with estimated loads). Wider
-M8 and M10 also narrowed the spread: the first cut had a sigma of 15.8 ns at ss_cold.
+edge was 160.2 ns at ss_cold (sigma 10.4 ns), 125.7 ns at fs_cold and 78.7 ns at sf_hot, and the smallest keeper
+margin 125 mV at fs_cold (column_read with the line loads of the drawn array, `signoff sim --samples 20`). Wider M8
+and M10 also narrowed the spread: the first cut had a sigma of 15.8 ns at ss_cold.
 
 **column_read cost.** With the whole row decoder, 14 more read columns and 28 more cells as loads the bench took 53 s
 a run, so 60 mismatch runs would have cost most of an hour. The bench now keeps both predecoders and rows 0 and 1, and
