@@ -150,7 +150,7 @@ xload_13 0 0 0 rwl0 vdd vdd vdd 0 bitcell10t
 .control
 set num_threads=1
 save v(vdd) v(rwl0) v(rbl_one) v(rbl_zero) v(dout_one) v(dout_zero) v(xread_zero.sense)
-tran 0.1n 600n
+tran 0.1n 600n 0 1n
 
 * .control does not expand parameters, so p0 and phase are repeated here
 let p0 = 187.5e-9
