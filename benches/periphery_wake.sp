@@ -185,7 +185,7 @@ xchain_24 0 vddp 0 logic_chain
 .control
 set num_threads=1
 save v(vdd) v(vddp) v(sleep) v(xheader.gate) vmeter#branch
-tran 0.2n 1400n
+tran 0.2n 1400n 0 1n
 
 meas tran supply_level find v(vdd) at=290n
 let half = 0.5*supply_level
