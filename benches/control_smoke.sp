@@ -402,7 +402,7 @@ cload_header sleep 0 12f
 .nodeset v(xcell8.qb)=0.6 v(xcell9.qb)=0 v(xcell10.qb)=0.6 v(xcell11.qb)=0 v(xcell12.qb)=0 v(xcell13.qb)=0.6 v(xcell14.qb)=0 v(xcell15.qb)=0.6
 
 .options klu
-.tran 1n 4.6u
+.tran 5n 4.6u
 
 * write of row 5: P0 is the first write strobe
 .meas tran flt_rise trig v(o_write_strobe) val='vddh/2' rise=1 targ v(flt5) val='0.9*vdd' rise=1
