@@ -241,7 +241,7 @@ rrbl15 rbl15 vdd 100k
 .options klu
 .control
 set num_threads=1
-tran 0.5n 1100n 0 0.5n
+tran 0.5n 1100n 0 1n
 
 * unsettled points of each window
 let high = 0.9 * v(vdd)
@@ -254,17 +254,21 @@ let first_start = length(time) - mean(time ge 100n) * length(time)
 let first_end = length(time) - mean(time ge 600n) * length(time) - 1
 let last = length(time) - 1
 
-* last unsettled time in each window, from its P0
-let t_rise = vecmax((time - 100n) * rising * first) * 1e9
-let t_fall = vecmax((time - 600n) * falling * second) * 1e9
-
 * A window that ends unsettled, or starts settled because the write before it
 * failed, counts as a write that never completes.
-if rising[first_end] + (1 - rising[first_start]) > 0
-  let t_rise = 500
+let t_rise = 500
+let t_fall = 500
+let index = vector(length(time))
+
+* From its P0, each window's write lasts until the first point after its last
+* unsettled one. That point is at most one step limit late, and never early.
+if rising[first_end] + (1 - rising[first_start]) = 0
+  let settled = vecmax(index * rising * first) + 1
+  let t_rise = (time[settled] - 100n) * 1e9
 end
-if falling[last] + (1 - falling[first_end + 1]) > 0
-  let t_fall = 500
+if falling[last] + (1 - falling[first_end + 1]) = 0
+  let settled = vecmax(index * falling * second) + 1
+  let t_fall = (time[settled] - 600n) * 1e9
 end
 
 * cells that lost their data
