@@ -28,7 +28,7 @@ set num_threads=1
 set wr_vecnames
 op
 let vmax = v(vdd)
-let vstep = vmax / 400
+let vstep = vmax / 100
 set vmax = $&vmax
 set vstep = $&vstep
 
