@@ -21,15 +21,10 @@ rper vddp_in vddp 10
 vhigh vddh 0 {vddh}
 
 * tile clock and reset
-* The clock is digital, as in the macro rig, so that ngspice does not cut its step at every
-* clock edge. Its rising edges sit at tclk/2 + 0.51 ns and every tclk after, where the
-* bridge of an analog pulse with 1 ns edges had them. vddh only feeds the control input.
-aclock vddh d_clk tile_clock
-.model tile_clock d_osc cntl_array=[0 5] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5 init_phase={-360*0.51n/tclk}
-+ rise_delay=1p fall_delay=1p
+vclk clk 0 pulse(0 {vddh} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 vrst rst_n 0 pwl(0 0 100n 0 101n {vddh})
-areset [rst_n] [d_rst_n] reset_in
-.model reset_in adc_bridge in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=10p fall_delay=10p
+aclock [clk rst_n] [d_clk d_rst_n] clock_in
+.model clock_in adc_bridge in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=10p fall_delay=10p
 
 * sequencer and tile stand-in
 * Port order is the module's, each bus most significant bit first.

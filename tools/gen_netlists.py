@@ -96,16 +96,10 @@ def macro_rig():
     lines = ["* macro_rig: sequencer through d_cosim, kit 1.8 V buffers into the macro, output loads", HEADER,
              "vhigh vddh 0 {vddh}", "",
              "* tile clock and reset",
-             "* The clock is digital because an analog pulse made ngspice cut its step at both edges of",
-             "* every cycle, and the sequencer uses only the rising one. The phase puts rising edges at",
-             "* 31.76 ns and every 62.5 ns after, where the bridge of the analog clock had them. The",
-             "* frequency table is flat, so vddh on the control input sets nothing.",
-             "aclock vddh d_clk tile_clock",
-             ".model tile_clock d_osc cntl_array=[0 5] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=-2.9376",
-             "+ rise_delay=1p fall_delay=1p",
+             "vclk clk 0 pulse(0 {vddh} 31.25n 1n 1n 30.25n 62.5n)",
              "vreset rst_n 0 pwl(0 0 100n 0 101n {vddh})",
-             "areset [rst_n] [d_rst_n] reset_in",
-             ".model reset_in adc_bridge in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=10p fall_delay=10p",
+             "aclock [clk rst_n] [d_clk d_rst_n] clock_in",
+             ".model clock_in adc_bridge in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=10p fall_delay=10p",
              "", "* sequencer and tile stand-in, ports in module order, buses most significant bit first"]
     outputs = " ".join(f"d_{name}" for name in DRIVER_OUTPUTS)
     lines.append(f"adriver [d_clk d_rst_n] [{outputs}] driver")
