@@ -16,7 +16,10 @@ option numdgt=7
 save vdd rst_n sleep asleep strobe done unknown dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10
 + dout11 dout12 dout13 dout14 dout15 expected0 expected1 expected2 expected3 expected4 expected5 expected6
 + expected7 expected8 expected9 expected10 expected11 expected12 expected13 expected14 expected15
-tran 5n 17.5u
+* No operating point: the sequencer outputs are unknown until the first clock edge, which left the
+* whole periphery at mid-rail and cost the solver about a minute. Every node starts at 0 V, the
+* supplies come up in the first nanoseconds, and reset holds the macro until 100 ns.
+tran 5n 17.5u uic
 wrdata function.txt vdd rst_n sleep asleep strobe done unknown dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
 + dout9 dout10 dout11 dout12 dout13 dout14 dout15 expected0 expected1 expected2 expected3 expected4 expected5
 + expected6 expected7 expected8 expected9 expected10 expected11 expected12 expected13 expected14 expected15
