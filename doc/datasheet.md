@@ -19,8 +19,8 @@ line falls.
 | precharge_b | in | 1.8 V | low precharges every read bit line |
 | latch_en | in | 1.8 V | high makes the output latch transparent |
 | sleep | in | 1.8 V | high turns the periphery supply off |
-| hold | in | 1.8 V | high clamps the word lines and row floats low |
-| dout0 to dout15 | out | vdd | read data, held between reads |
+| hold | in | 1.8 V | high clamps the word lines, row floats and dout low |
+| dout0 to dout15 | out | vdd | read data, held between reads, low while hold is high |
 
 The inputs come from the tile's always-on 1.8 V domain through level-down buffers on the array supply. sleep and
 hold have their own level-downs on vdd, which stay powered while the periphery supply vddp is off.
@@ -28,14 +28,15 @@ hold have their own level-downs on vdd, which stay powered while the periphery s
 ## Operation
 
 The sequencer (rtl/sequencer.sv) runs from the 16 MHz tile clock and takes eight phases, P0 to P7, for each access,
-so accesses run at 2 MHz. Every output comes from a register.
+so accesses run at 2 MHz. Every output comes from a register. rwl_en and float_en are launched on the falling clock
+edge, the others on the rising edge.
 
 | phase | read | write |
 |---|---|---|
-| P0 | address registered, precharge on | address and data registered, precharge on, float_en high from mid P0 |
-| P1 | precharge off, rwl_en and latch_en high | wwl_en high, the cell flips on its floating row supply |
+| P0 | address registered, precharge on, rwl_en high from mid P0 | address and data registered, precharge on, float_en high from mid P0 |
+| P1 | precharge off, latch_en high, rbl evaluates | wwl_en high, the cell flips on its floating row supply |
 | P2, P3 | rbl evaluates, dout follows | float_en low from mid P2, the row supply is restored while wwl is still high |
-| P4 | latch_en and rwl_en low, data held | wwl_en low |
+| P4 | latch_en low, data held (rwl_en low from mid P3) | wwl_en low |
 | P5 to P7 | precharge on | idle |
 
 The sequencer's handshake is a ready output, high exactly when a request or a sleep request will be taken on the

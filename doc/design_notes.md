@@ -181,6 +181,23 @@ reset test of the logic will judge them.
 at 0.12 V for the first 70 ps, which the supply rule took for a lowered supply without asleep. The rule applies from
 reset release on.
 
+**Digital tile clock broke the cosimulation.** A d_osc clock in place of the analog pulse removed the clock edges as
+breakpoints and cut the time points by a third, but on the extracted array ngspice stopped at the first clock edge
+with "time reversal in Icarus Shim VPI" (array_rows at tt), because the analog solver stepped back across an event
+that Icarus had already taken. The benches keep the analog clock.
+
+**Operating point of the whole macro.** Before the first clock edge every sequencer output is unknown, so the bridges
+put the 1.8 V buffers at mid-rail and the whole periphery started from a hard operating point: 1,163 Newton
+iterations and about a third of a 1.2 us run on the extracted array. function, march, sleep and array_rows now start
+with `uic`, from 0 V everywhere, and reset holds the macro until 100 ns. The retention bench keeps its operating point,
+which its nodesets define.
+
+**Where the whole-macro time goes.** One extracted array_rows run at ss_cold (ngspice rusage, 1.2 us) has 20,396
+equations for about 3,600 transistors, because every kit transistor brings internal nodes. Expanding the kit's
+subcircuits takes 35 to 75 s before the analysis, and each time point costs about 130 ms with 3.2 Newton iterations,
+half in device evaluation and a third in factoring. Coupling capacitors moved to ground changed the time by 10%, and
+a step limit of 15 ns in place of 5 ns saved fewer points than it cost in iterations.
+
 ## Layout
 
 **Gate contact merged into an end cap.** In the first drawn array q and qb were one net in every cell, so LVS saw
@@ -204,3 +221,34 @@ called grid now.
 
 **Failed script, exit status 0.** Magic leaves a batch script that fails with status 0 and keeps the old GDS. The
 script catches its errors and exits with 1, and the make rule deletes the GDS before running it.
+
+**Extracted against estimated line loads.** The schematic benches carried wire estimates that the drawn array
+(extracted by `signoff extract`, wire only, coupling included) corrects as below. column_read and the write rig now
+use the extracted figures.
+
+| line | first estimate | extracted |
+|---|---|---|
+| rbl | 16 fF (1 fF a cell), plus 10 fF of route to the column | 14.1 fF |
+| wbl, wblb | 16 fF | 16.9 fF |
+| rwl | 22.4 fF | 32.7 to 32.9 fF |
+| wwl | 22.4 fF | 29.3 to 34.6 fF |
+| vvdd | 22.4 fF | 39.5 fF, 21.9 of it to vdd |
+
+## Range crossings
+
+`make crossings` runs each block's shortest bench once, without mismatch, where the ranges of the specification meet
+(corners in corners/crossings.toml). Every row held. The figures come from one `make crossings` run of commit ebf64a8,
+whose circuits are those of the drawn array, outside CI:
+
+| bench | ss, 0 C, 0.75 V | ff, 70 C, 0.6 V | ff, 70 C, 0.75 V, passives high | ss, 0 C, 0.6 V, passives low |
+|---|---|---|---|---|
+| column_read (lone one and zero) | pass | pass | pass | pass |
+| write_far, slowest write | 170.1 ns | 164.8 ns | 161.9 ns | 210.0 ns |
+| periphery_wake, vddp within 10% | 33.1 ns | 17.6 ns | 9.8 ns | 182.4 ns |
+| control_smoke, dout while held | 0.1 mV | 39.7 mV | 49.1 mV | 0.2 mV |
+
+At ff, 70 C and 0.4 V the single-cell hold SNM is 120.5 mV and the macro draws 542.8 nA asleep (no limit applies
+there; the limit of 50 nA is at tt and 27 C). dout while held is largest at the fast corners and stays within its
+60 mV row there. The drawn array with the periphery (array_rows) reads its checkerboard with no error at ff, 70 C,
+0.75 V with passives high (66.3 ns access) and at ss, 0 C, 0.6 V with passives low (123.0 ns access).
+
