@@ -198,6 +198,10 @@ subcircuits takes 35 to 75 s before the analysis, and each time point costs abou
 half in device evaluation and a third in factoring. Coupling capacitors moved to ground changed the time by 10%, and
 a step limit of 15 ns in place of 5 ns saved fewer points than it cost in iterations.
 
+**Whole-macro runs past the time-out.** On the extracted array the function runs took over the 30 minutes that
+signoff allows a run by default while the whole sign-off shared the machine, so it stopped them and the row could not
+be judged. function, march, sleep and array_rows now allow 90 minutes and retention 60.
+
 ## Layout
 
 **Gate contact merged into an end cap.** In the first drawn array q and qb were one net in every cell, so LVS saw
