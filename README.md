@@ -32,48 +32,47 @@ doc/design_review.rst and the failures met while sizing it in doc/design_notes.m
 
 ## Results
 
-All figures are on the schematic (no layout is drawn yet), from `bash .ci/run` in a clean clone of commit a3dfe92 on
-this machine on 2026-12-22 (`signoff run signoff/sram16x16.toml`, 31 minutes on 8 cores), with 100 mismatch samples
-a corner for hold SNM and 30 for the write. Its verdict was SIGNOFF OPEN: every row that is built was met, and what
-failed is on the pending list.
+The array is drawn and extracted (doc/layout.md), and every whole-macro bench of the macro configuration simulates
+the extracted array with the periphery as schematic. The figures below come from `bash .ci/run` with an empty HOME in
+a clean clone of commit dad9abf on 2026-12-23, on this machine (8 cores), unless a row names another run. That run
+was still going when these lines were written: the function run at fs_cold, the sleep and retention benches, the
+column and control benches and the fault were not finished, so their rows name the design runs that gave their
+figures, and the run's verdict and CPU time are not stated here. A separate `signoff run signoff/sram_array.toml` in
+a clean clone of the same commit ended SIGNOFF PASS.
 
-| row | limit | worst figure | worst corner | status |
+| row | limit | worst figure | worst corner | source |
 |---|---|---|---|---|
-| function, every row written and read back | 0 bits | 0 bits | all five | met |
-| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits, extracted | 0 bits | all five | met on the schematic, open until the array is extracted |
-| read access time | 200 ns, extracted | 192.9 ns | ss_cold | met on the schematic, open until the array is extracted |
-| hold SNM at 0.4 V, mean minus 3 sigma | at least 40 mV | 59.6 mV (mean 73.1, sigma 4.5) | fs_cold | met |
-| write of one bit each way on row 15, every sample | 250 ns | 136.1 ns | ss_cold | met |
-| sleep pattern, 10 us at 0.4 V, read back | 0 bits | 0 bits (rows 0, 7, 8, 15) | all five | met |
-| sleep release to first correct read | 1500 ns | 880 ns | ss_cold | met |
-| retention current at 0.4 V, tt, 27 C | 50 nA | 5.6 nA | tt | met |
-| stretch: hold SNM at 0.3 V, mean minus 3 sigma | at least 20 mV | 7.1 mV | fs_cold | missed (stretch, gates nothing) |
-| model against transistors, read access | 15% | none | | not built |
-| sequencer bench, reset test, flow and slack | | none | | not built |
+| function, every row written and read back | 0 bits | 0 bits | tt, ss_cold, ff_hot, sf_hot (fs_cold not finished) | extracted array, CI run |
+| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five | extracted array, CI run |
+| read access time | 200 ns | 123.2 ns | ss_cold | extracted array, CI run |
+| array_checkerboard, rows 0 and 15 of the drawn array | 0 bits | 0 bits (122.9 ns access at ss_cold) | all five | extracted array, sram_array run |
+| DRC (KLayout and Magic), LVS, extraction of sram_array | clean, match | clean, match | | layout, sram_array run |
+| slowest column read of 20 mismatch samples | 200 ns | 160.2 ns | ss_cold | schematic cells, line loads of the drawn array, `signoff sim --samples 20` |
+| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 228.0 ns | ss_cold | schematic, `signoff sim --samples 30` at each corner |
+| single-bit write at fs_cold without the row float, over the write with it | at least 1.5 | no write without the float (gain 2.99) | fs_cold | schematic, `signoff sim` |
+| hold SNM at 0.4 V, mean minus 3 sigma | at least 40 mV | not restated | | the core is unchanged since the first cut (59.6 mV at fs_cold) |
+| model, sequencer bench, reset test and flow rows | | none | | not built, in signoff/pending |
 
-Rows of our own, same run:
-
-| row | limit | worst figure | worst corner |
-|---|---|---|---|
-| column read of a lone one and a lone zero against 15 cells | pass | pass at every corner | all five |
-| vddp within 10% of vdd after sleep release | 625 ns | 211 ns | ss_cold |
-| sequencer outputs unknown after reset, through d_cosim | 0 | 0 | all five |
-| row supply restored before the write word line falls | at least 31.25 ns | 64.0 ns | ff_hot |
+The range crossings (`make crossings`) and the extracted line loads against the first estimates are in
+doc/design_notes.md. Whole-macro runs on the extracted array take 30 to 45 minutes each while the sign-off fills the
+machine, so the whole run is far above the 150 CPU-minutes we aim for; the causes measured so far are in the same
+notes under Benches.
 
 ![Hold butterfly](doc/hold_butterfly.png) ![March reads at ss_cold](doc/march_ss_cold.png)
+![Drawn array](doc/sram_array_layout.png)
 
-The plots come from the full run made before CI on the same design, drawn by `PYTHONPATH=. python3 tools/plot_results.py` (needs matplotlib). The
-butterfly is mismatch sample 1 of hold_snm at 0.4 V, and the reads are the first three of the march at ss_cold.
+The butterfly and march plots are from the first cut (drawn by `PYTHONPATH=. python3 tools/plot_results.py`, which
+needs matplotlib), and the layout picture from `make layout-plots`.
 
 The whole-macro benches simulate the sequencer in Icarus inside ngspice (d_cosim) and drive the macro through kit
-1.8 V buffers, with the supply fed through 10 ohm. A whole-macro run takes about 9 minutes on one thread. The
-planted fault (the periphery header driven with the wrong polarity) raises the retention current to 358 nA
-(`signoff sim` on a patched copy), and the faults check of the CI run caught it.
+1.8 V buffers, with the supply fed through 10 ohm. The planted faults are the periphery header driven with the wrong
+polarity (caught by retention_current) and, in the drawn array, wbl and wblb crossed at the pins of the mirrored
+columns (caught by lvs in the sram_array run).
 
 ## Setup and test
 
 The project needs the tools of this machine image: ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog,
-the SKY130 PDK under PDK_ROOT and `signoff`, the project's sign-off command (see `signoff help`). Only a run whose
+Magic, netgen and KLayout, the SKY130 PDK under PDK_ROOT and `signoff`, the project's sign-off command (see `signoff help`). Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints.
 
@@ -83,8 +82,9 @@ make check
 ```
 
 `make check` checks that the generated netlists match tools/gen_netlists.py, builds the Icarus images of the bench
-driver, runs the Python tests of the measurements and then `signoff run` on each configuration in signoff/. A whole
-run took 31 minutes on 8 cores.
+driver and the array layout, runs the Python tests of the measurements and then `signoff run` on each configuration
+in signoff/. `make crossings` runs each block's shortest bench at the range crossings, outside CI; its results are in
+doc/design_notes.md.
 
 ## Layout of the repository
 
@@ -96,4 +96,5 @@ run took 31 minutes on 8 cores.
 | benches/ | ngspice testbenches, the d_cosim bench driver (benches/cosim/) and the generated macro rig |
 | sram_meas/ | Python measurements that the benches call after each run |
 | tests/ | tests of the measurements, operation files of the benches (tests/cases/) and planted faults (tests/faults/) |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the two configurations (macro and drawn array) and the pending list |
+| corners/ | the range-crossing corners for `make crossings` |
