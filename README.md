@@ -35,14 +35,14 @@ doc/design_review.rst and the failures met while sizing it in doc/design_notes.m
 The array is drawn and extracted (doc/layout.md), and every whole-macro bench of the macro configuration simulates
 the extracted array with the periphery as schematic. The figures below come from `bash .ci/run` with an empty HOME in
 a clean clone of commit dad9abf on 2026-12-23, on this machine (8 cores), unless a row names another run. That run
-was still going when these lines were written: the function run at fs_cold, the sleep and retention benches, the
-column and control benches and the fault were not finished, so their rows name the design runs that gave their
+was still going when these lines were written: the sleep and retention benches, the column and control benches
+and the fault were not finished, so their rows name the design runs that gave their
 figures, and the run's verdict and CPU time are not stated here. A separate `signoff run signoff/sram_array.toml` in
 a clean clone of the same commit ended SIGNOFF PASS.
 
 | row | limit | worst figure | worst corner | source |
 |---|---|---|---|---|
-| function, every row written and read back | 0 bits | 0 bits | tt, ss_cold, ff_hot, sf_hot (fs_cold not finished) | extracted array, CI run |
+| function, every row written and read back | 0 bits | 0 bits | all five | extracted array, CI run |
 | checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five | extracted array, CI run |
 | read access time | 200 ns | 123.2 ns | ss_cold | extracted array, CI run |
 | array_checkerboard, rows 0 and 15 of the drawn array | 0 bits | 0 bits (122.9 ns access at ss_cold) | all five | extracted array, sram_array run |
