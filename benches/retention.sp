@@ -38,6 +38,8 @@ cdout13 dout13 0 20f
 cdout14 dout14 0 20f
 cdout15 dout15 0 20f
 
+* KLU without device bypass: bypass=1 skipped enough leakage to leave the current unsettled
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
