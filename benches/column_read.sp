@@ -32,11 +32,11 @@ xld_addr0 addr0 a0 vdd 0 level_down
 xld_addr1 low a1 vdd 0 level_down
 xld_addr2 low a2 vdd 0 level_down
 xld_addr3 low a3 vdd 0 level_down
-xld_rwl_en read_h rwl_en vdd 0 level_down wp=8 wn=8
-xld_wwl_en low wwl_en vdd 0 level_down wp=8 wn=8
-xld_float_en low float_en vdd 0 level_down wp=8 wn=8
-xld_latch_en latch_h latch_en vdd 0 level_down wp=4 wn=4
-xld_precharge_b precharge_h precharge_b vdd 0 level_down wp=4 wn=4
+xld_rwl_en read_h rwl_en vdd 0 level_down_x4
+xld_wwl_en low wwl_en vdd 0 level_down_x4
+xld_float_en low float_en vdd 0 level_down_x4
+xld_latch_en latch_h latch_en vdd 0 level_down_x2
+xld_precharge_b precharge_h precharge_b vdd 0 level_down_x2
 xld_hold low hold vdd 0 level_down
 
 * row decoder: both predecoders, rows 0 and 1

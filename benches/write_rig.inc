@@ -24,9 +24,9 @@ xld_addr0 addr a0 vddp 0 level_down
 xld_addr1 addr a1 vddp 0 level_down
 xld_addr2 addr a2 vddp 0 level_down
 xld_addr3 addr a3 vddp 0 level_down
-xld_rwl_en low rwl_en_l vddp 0 level_down wp=8 wn=8
-xld_wwl_en wwl_en wwl_en_l vddp 0 level_down wp=8 wn=8
-xld_float_en float_en float_en_l vddp 0 level_down wp=8 wn=8
+xld_rwl_en low rwl_en_l vddp 0 level_down_x4
+xld_wwl_en wwl_en wwl_en_l vddp 0 level_down_x4
+xld_float_en float_en float_en_l vddp 0 level_down_x4
 
 * decoder: both predecoders and the row 15 driver of row_decoder
 * The other 15 rows of the decoder are left out and stand as their gate loads, because

@@ -6,24 +6,54 @@
 * current at 0.6 V to the reverse short-channel effect (0.23 against 0.84 uA/um
 * at ss_cold for a 1 um device), which costs more than the extra gate area.
 
-.subckt rowdec_inv in out vddp vss wp=0.84 wn=1
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35
-+ ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xp out in vddp vddp sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
-+ ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+* Widths are plain numbers, so that ngspice keeps only the model bin that each device uses.
+.subckt rowdec_inv in out vddp vss
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp out in vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends rowdec_inv
 
+* predecoder outputs and row selects
+.subckt rowdec_inv2 in out vddp vss
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp out in vddp vddp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends rowdec_inv2
+
+.subckt rowdec_rwl_driver in out vddp vss
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp out in vddp vddp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends rowdec_rwl_driver
+
+.subckt rowdec_wwl_driver in out vddp vss
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp out in vddp vddp sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends rowdec_wwl_driver
+
+.subckt rowdec_flt_driver in out vddp vss
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp out in vddp vddp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends rowdec_flt_driver
+
 * top is the input next to the output, so give it the later-arriving signal
-.subckt rowdec_nand2 top bottom out vddp vss wp=0.84 wn=2
-xnt out top stack vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35
-+ ad={0.29*wn} as={0.15*wn} pd={2*wn+0.58} ps={wn+0.3}
-xnb stack bottom vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35
-+ ad={0.15*wn} as={0.29*wn} pd={wn+0.3} ps={2*wn+0.58}
-xpt out top vddp vddp sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
-+ ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb out bottom vddp vddp sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
-+ ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.subckt rowdec_nand2 top bottom out vddp vss
+xnt out top stack vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xnb stack bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xpt out top vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb out bottom vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends rowdec_nand2
+
+.subckt rowdec_wwl_nand2 top bottom out vddp vss
+xnt out top stack vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xnb stack bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xpt out top vddp vddp sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpb out bottom vddp vddp sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends rowdec_wwl_nand2
+
+.subckt rowdec_flt_nand2 top bottom out vddp vss
+xnt out top stack vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xnb stack bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xpt out top vddp vddp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb out bottom vddp vddp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends rowdec_flt_nand2
 
 * 2-to-4 predecoder
 * Each output runs the height of the array and feeds four row selects.
@@ -34,10 +64,10 @@ xn0 x0b x1b p0b vddp vss rowdec_nand2
 xn1 x0 x1b p1b vddp vss rowdec_nand2
 xn2 x0b x1 p2b vddp vss rowdec_nand2
 xn3 x0 x1 p3b vddp vss rowdec_nand2
-xo0 p0b p0 vddp vss rowdec_inv wp=2 wn=2
-xo1 p1b p1 vddp vss rowdec_inv wp=2 wn=2
-xo2 p2b p2 vddp vss rowdec_inv wp=2 wn=2
-xo3 p3b p3 vddp vss rowdec_inv wp=2 wn=2
+xo0 p0b p0 vddp vss rowdec_inv2
+xo1 p1b p1 vddp vss rowdec_inv2
+xo2 p2b p2 vddp vss rowdec_inv2
+xo3 p3b p3 vddp vss rowdec_inv2
 
 * wire estimate, 40 um of metal 1 each
 cw0 p0 vss 8f
@@ -52,16 +82,16 @@ cw3 p3 vss 8f
 * big one because wwl carries 32 access gates of about 5 fF each.
 .subckt rowdec_row plow phigh rwl_en wwl_en float_en rwl wwl flt vddp vss
 xsn plow phigh selb vddp vss rowdec_nand2
-xsi selb sel vddp vss rowdec_inv wp=2 wn=2
+xsi selb sel vddp vss rowdec_inv2
 
 xrn rwl_en sel rwlb vddp vss rowdec_nand2
-xri rwlb rwl vddp vss rowdec_inv wp=4 wn=2
-xwn wwl_en sel wwlb vddp vss rowdec_nand2 wp=1.5 wn=4
-xwi wwlb wwl vddp vss rowdec_inv wp=12 wn=6
+xri rwlb rwl vddp vss rowdec_rwl_driver
+xwn wwl_en sel wwlb vddp vss rowdec_wwl_nand2
+xwi wwlb wwl vddp vss rowdec_wwl_driver
 
 * The flt stage is sized for its fall, which starts the restore of the row supply.
-xfn float_en sel fltb vddp vss rowdec_nand2 wp=2 wn=2
-xfi fltb flt vddp vss rowdec_inv wp=4 wn=4
+xfn float_en sel fltb vddp vss rowdec_flt_nand2
+xfi fltb flt vddp vss rowdec_flt_driver
 .ends rowdec_row
 
 .subckt row_decoder a0 a1 a2 a3 rwl_en wwl_en float_en

@@ -42,10 +42,9 @@ def macro_netlist():
     for column in range(COLUMNS):
         lines.append(f"xld_din{column} din{column} d{column} vddp vss level_down")
     # enables drive 16 rows or columns, so their level-downs are wider
-    strength = {"rwl_en": 8, "wwl_en": 8, "float_en": 8, "precharge_b": 4, "latch_en": 4}
+    strength = {"rwl_en": "x4", "wwl_en": "x4", "float_en": "x4", "precharge_b": "x2", "latch_en": "x2"}
     for name in CONTROLS:
-        size = strength[name]
-        lines.append(f"xld_{name} {name} {name}_l vddp vss level_down wp={size} wn={size}")
+        lines.append(f"xld_{name} {name} {name}_l vddp vss level_down_{strength[name]}")
     lines.append("xld_sleep sleep sleep_l vdd vss level_down")
     lines.append("xld_hold hold hold_l vdd vss level_down")
 
