@@ -17,11 +17,19 @@ netlists:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The first configuration runs in the foreground and the others beside it, each into its own log, which
+# is printed once it ends. Together they keep the machine busy while the longest whole-macro runs finish.
 signoff: all
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build; set -- $(CONFIGS); first=$$1; shift; pids=""; \
+	for config in "$$@"; do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; echo "== signoff run $$first"; signoff run $$first || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in "$$@"; do \
+	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 check: all test signoff
 

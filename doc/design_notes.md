@@ -107,6 +107,13 @@ minimum-size clamp and dout stayed near vdd (control_smoke). The dout stage is n
 so hold turns its pull-up off and its own pull-down keeps dout low with or without vddp. control_smoke at ss_cold gives
 0.2 mV on dout during the hold (row dout_held_low, 60 mV at most).
 
+**dout held low, judged on the release.** The CI run of commit dad9abf failed dout_held_low at fs_cold with 256.8 mV.
+The measurement counted dout while hold was above 0.3 V, which includes the end of the wake, when hold falls and
+dout is released on purpose. At fs_cold the level-down pulls hold down fastest, and dout had risen to 257 mV by the
+time hold crossed 0.3 V. While hold is above 90% of vdd, dout stays at 5.9 mV there (signoff sim control_smoke at
+fs_cold). The row now counts dout only while hold is above 90% of vdd. The range-crossing figures of dout below were
+taken with the earlier window.
+
 **Read access short of margin.** The first cut read in 192.9 ns at ss_cold, and 5 fF more on each rbl pushed it past
 200 ns. Three changes brought the column read of a lone zero at ss_cold from 182 ns to 137 ns, with the rbl route to
 the column estimated at 10 fF on top of 1 fF a cell (column_read, `signoff sim` at ss_cold, before the array was
