@@ -118,6 +118,58 @@ def macro_rig():
     return "\n".join(lines) + "\n"
 
 
+# whole-macro decks: title, driver image, supply source and run length
+# Each run ends 55 ns after the driver's done, which falls at the same time at every corner because the
+# sequence is counted in clock periods.
+PERIPHERY = ["level_down", "periphery_header", "row_decoder", "sleep_clamp", "write_driver", "read_column"]
+MACRO_DECKS = {
+    "function": ("sram16x16 function: every row written with its own word, every row read back", False,
+                 ["vsupply supply 0 {vdd}"], "16.9u"),
+    "march": ("sram16x16 march: checkerboard then inverse on rows 0, 7, 8 and 15 at 2 MHz", False,
+              ["vsupply supply 0 {vdd}"], "8.9u"),
+    "sleep": ("sram16x16 sleep: pattern written, 10 us asleep at the retention supply, wake and read back", False,
+              ["* The supply drops only after asleep is set (about 3.0 us) and is back before the wake",
+               "* at about 13.8 us; the measurement fails the run if asleep does not cover the low supply.",
+               "vsupply supply 0 pwl(0 {vdd} 3.2u {vdd} 3.3u {vret} 13.3u {vret} 13.4u {vdd})"], "16.6u"),
+    "array_rows": ("sram_array rows: checkerboard then inverse on rows 0 and 15 at 2 MHz, drawn array with the "
+                   "periphery as schematic", True, ["vsupply supply 0 {vdd}"], "4.9u"),
+}
+WAVES = (["vdd", "rst_n", "sleep", "asleep", "strobe", "done", "unknown"] + [f"dout{column}" for column in range(COLUMNS)]
+         + [f"expected{column}" for column in range(COLUMNS)])
+
+
+def wrapped(command, words, width=112):
+    lines, line = [], command
+    for word in words:
+        if len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
+def macro_deck(name):
+    title, with_periphery, supply, stop = MACRO_DECKS[name]
+    lines = [f"* {title}", HEADER.rstrip("\n"), ".include $ROOT/circuits/sram_array.sp"]
+    if with_periphery:
+        lines += [f".include $ROOT/circuits/{cell}.sp" for cell in PERIPHERY]
+    lines += [".include $ROOT/circuits/sram16x16.sp", ".include $ROOT/benches/macro_rig.inc",
+              f'.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/{name}.vvp"] delay=20p',
+              "", *supply, "rsupply supply vdd 10", "",
+              "* Looser absolute tolerances and a 20 ns step limit take a third of the Newton iterations",
+              "* (march at tt: 81.6 against 83.4 ns access, no bit error either way).",
+              ".options klu bypass=1 abstol=1e-10 vntol=1e-4 chgtol=1e-13",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              *wrapped("save", WAVES),
+              "* No operating point: the sequencer outputs are unknown until the first clock edge, which left the",
+              "* whole periphery at mid-rail and cost the solver about a minute. Every node starts at 0 V, the",
+              "* supplies come up in the first nanoseconds, and reset holds the macro until 100 ns.",
+              f"tran 5n {stop} 0 20n uic",
+              *wrapped(f"wrdata {name}.txt", WAVES),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=".", help="project folder to write into")
@@ -127,7 +179,8 @@ def main():
     stale = []
     outputs = (("circuits/sram_array.sp", array_netlist()), ("circuits/sram16x16.sp", macro_netlist()),
                ("benches/retention_nodeset.inc", retention_nodesets(0.4)),
-               ("benches/macro_rig.inc", macro_rig()))
+               ("benches/macro_rig.inc", macro_rig()),
+               *((f"benches/{name}.sp", macro_deck(name)) for name in MACRO_DECKS))
     for name, text in outputs:
         path = out / name
         if args.check:
