@@ -214,6 +214,22 @@ a step limit of 15 ns in place of 5 ns saved fewer points than it cost in iterat
 signoff allows a run by default while the whole sign-off shared the machine, so it stopped them and the row could not
 be judged. function, march, sleep and array_rows now allow 90 minutes and retention 60.
 
+**Model bins and plain widths.** The level-downs and the row decoder gave their widths as expressions of subcircuit
+parameters. ngspice then keeps every model bin of the kit's devices for each of those instances, and setting up the
+function deck took 49 s. With plain numbers (level_down, level_down_x2 and level_down_x4, and one subcircuit for each
+driver size of the decoder) it takes 19.5 s (ngspice by hand on the function deck of dad9abf at tt, stopped at 2 ns).
+The circuit is unchanged (control_smoke at fs_cold gives the same figures to the picosecond).
+
+**Trtol under XSPICE.** Any XSPICE device makes ngspice lower trtol from 7 to 1. `set xtrtol=7` restores it and took
+a fifth fewer time points on the first 3 us of the function deck at tt, but each point took more Newton iterations
+and the run was no faster (286 against 292 CPU-seconds). The decks keep the default.
+
+**Tolerances of the whole-macro decks.** abstol=1e-10, vntol=1e-4, chgtol=1e-13 and a 20 ns step limit cut the
+Newton iterations of the march at tt by a third (20,308 against 30,386) and its time by a fifth (788 against 986
+CPU-seconds, both runs side by side by hand on the march deck of dad9abf). The march read no bit wrong either way,
+and its access grew from 81.6 to 83.4 ns, which errs on the slow side. reltol stays at 1e-3. The four whole-macro
+decks are now written by tools/gen_netlists.py from one template, and each run ends 55 ns after the driver's done.
+
 ## Layout
 
 **Gate contact merged into an end cap.** In the first drawn array q and qb were one net in every cell, so LVS saw
