@@ -256,3 +256,10 @@ there; the limit of 50 nA is at tt and 27 C). dout while held is largest at the 
 60 mV row there. The drawn array with the periphery (array_rows) reads its checkerboard with no error at ff, 70 C,
 0.75 V with passives high (66.3 ns access) and at ss, 0 C, 0.6 V with passives low (123.0 ns access).
 
+## Sequencer flow
+
+**Router stuck on two violations.** With the flow's default placement (no cell padding) the detailed router of one
+run cleared 97 violations, met1 shorts and spacing among them, to 2 in five quick iterations and then spent 2.4
+minutes of its stubborn-tile iteration on the last two, close to half of a 6-minute run. Two sites of padding in
+global placement and one in detailed placement spread the cells enough that the same block routes clean in four
+iterations of a few seconds each (flow/config.mk).
