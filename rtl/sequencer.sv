@@ -93,8 +93,10 @@ module sequencer (
     end
 
     // State and outputs
-    // Every output is decoded from the next state and registered here, so the
-    // macro sees clean flop outputs and the phase table reads directly below.
+    // Every output but rwl_en and float_en is decoded from the next state and
+    // registered here, so the macro sees clean flop outputs and the phase table
+    // reads directly below. Those two belong to the falling-edge block alone,
+    // reset included, because a variable of an always_ff may have one writer.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= Asleep;
@@ -102,9 +104,7 @@ module sequencer (
             write       <= 1'b0;
             addr_q      <= '0;
             din_q       <= '0;
-            rwl_en      <= 1'b0;
             wwl_en      <= 1'b0;
-            float_en    <= 1'b0;
             precharge_b <= 1'b0;
             latch_en    <= 1'b0;
             sleep       <= 1'b1;

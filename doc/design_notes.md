@@ -143,6 +143,11 @@ their 16-row loads. Those three are 8/8 um and precharge_b and latch_en 4/4 um.
 **Cosimulation delay.** With a d_cosim delay of 10 ps or less ngspice warns that an output is scheduled with an
 impossible delay at reset, because the delay must exceed the clock bridge's. The benches use 20 ps.
 
+**Two writers of rwl_en and float_en.** When the read word line and the row float moved to the falling edge, their
+reset stayed in the rising-edge block as well, so two always_ff processes wrote each of them. The language allows one
+writer per always_ff variable, and Verilator's lint stops on it (MULTIDRIVEN), although Icarus and Yosys accepted it
+and both writers gave 0 at reset. The rising-edge block no longer resets them, and nothing that the macro sees changes.
+
 ## Benches
 
 **Whole-macro run time.** A whole-macro transient takes about 9 minutes on one thread at tt for the 17.5 us function
