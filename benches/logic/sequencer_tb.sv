@@ -8,6 +8,7 @@ module sequencer_tb;
     localparam int AccessPhases = 8;
     localparam int WakePhases = 10;
     localparam int MaxMessages = 40;
+    localparam int Seed = 1;
 
     // Enables of an access, one bit a half period
     // Bit 2p is the first half of phase Pp and bit 2p+1 its second half, after
@@ -59,7 +60,7 @@ module sequencer_tb;
     int words_checked = 0;
     int reads_done = 0;
     int writes_done = 0;
-    int seed = 1;
+    int seed = Seed;
 
     function automatic void check(input logic ok, input string what);
         checks++;
@@ -68,7 +69,7 @@ module sequencer_tb;
             if (failures <= MaxMessages)
                 $display("FAIL at %0.1f ns: %s", $realtime, what);
             else if (failures == MaxMessages + 1)
-                $display("FAIL further failures are counted but not shown");
+                $display("FAIL: further failures are counted but not shown");
         end
     endfunction
 
@@ -633,7 +634,7 @@ module sequencer_tb;
                         seen_state, seen_read, seen_write, seen_wake, reset_state[0], reset_state[1]));
 
         $display("note: %0d checks, %0d words read back, %0d reads, %0d writes, seed %0d",
-                 checks, words_checked, reads_done, writes_done, 1);
+                 checks, words_checked, reads_done, writes_done, Seed);
         $display("failures = %0d", failures);
         $finish;
     end
