@@ -89,10 +89,12 @@ module sram16x16_model #(
         return sleep === 1'b0 && $realtime >= periphery_ready();
     endfunction
 
+    // The wait is rounded up to the next picosecond, since a tick that lands a
+    // fraction early would find the state unchanged and never come again.
     task automatic schedule(input realtime at);
         if (at > $realtime && at < Never)
             fork
-                #(at - $realtime) -> tick;
+                #($ceil((at - $realtime) * 1000.0) / 1000.0 + 0.001) -> tick;
             join_none
     endtask
 
