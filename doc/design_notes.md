@@ -256,3 +256,22 @@ there; the limit of 50 nA is at tt and 27 C). dout while held is largest at the 
 60 mV row there. The drawn array with the periphery (array_rows) reads its checkerboard with no error at ff, 70 C,
 0.75 V with passives high (66.3 ns access) and at ss, 0 C, 0.6 V with passives low (123.0 ns access).
 
+
+## Model
+
+**$isunknown in Icarus.** Icarus 13 returns 1 for `$isunknown` of a concatenation even when every bit is known,
+which made the first model lose every row as soon as hold fell. The model tests unknowns with the reduction XOR
+instead (`^{a, b} === 1'bx`), as the bench driver already does.
+
+**Early ticks.** The model times its outputs by scheduled re-evaluation. A wait of a real number of nanoseconds is
+rounded to the 1 ps precision, so a tick could land a fraction before the settle time, find nothing to change and
+never come again, which left the zero bits unknown until the word line fell (218.8 ns model access against 74.3 ns).
+Every wait is now rounded up to the next picosecond.
+
+**Read current sweep on the extracted array.** A DC sweep of rbl on the extracted array ran for minutes, so the read
+current and sense trip are swept on one read column of 16 schematic cells (about 7 CPU-seconds) and only the rbl
+capacitance comes from the extracted array (AC at one frequency).
+
+**A fault that the model could not see.** M8 of the read buffer drawn at L = 1 in the schematic cell lowers the read
+current only from 953 to 875 nA at tt, since M7 sets most of it, and the discharge is about 4 ns of a 74 ns access
+there. The planted fault uses a standard-Vt M7 instead (241 nA).
