@@ -89,5 +89,6 @@ sense and latch stages. The run took 4 min 18 s of user CPU time (3 min 18 s wal
 tests/faults/read_buffer_standard_vt.patch gives M7 of the schematic bitcell the standard-Vt device while the drawn
 array keeps the low-Vt one. The read current of the schematic cell falls from 953 nA to 241 nA (the cell deck alone
 at tt), which lengthens the model's read while the transistor read of the extracted array stays where it was, so
-model_agreement fails. M8 drawn at L = 1 was tried first and moves the read current only to 875 nA, because M7 sets
+model_agreement fails. On a patched copy of commit b462de6, the same `signoff sim` command printed i_read_na = 241.1,
+t_sense_ns = 24.87, a model access of 104.1 ns against 74.32 ns and error_pct = 40.12, and the row was missed. M8 drawn at L = 1 was tried first and moves the read current only to 875 nA, because M7 sets
 most of the current, so it would not be caught.
