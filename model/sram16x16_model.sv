@@ -89,10 +89,12 @@ module sram16x16_model #(
         return sleep === 1'b0 && $realtime >= periphery_ready();
     endfunction
 
+    // The wait is rounded up to the next picosecond, since a tick that lands a
+    // fraction early would find the state unchanged and never come again.
     task automatic schedule(input realtime at);
         if (at > $realtime && at < Never)
             fork
-                #(at - $realtime) -> tick;
+                #($ceil((at - $realtime) * 1000.0) / 1000.0 + 0.001) -> tick;
             join_none
     endtask
 
@@ -151,10 +153,14 @@ module sram16x16_model #(
     end
 
     // Input event times
+    // A reset moves the address in the same step as it drops wwl_en and raises
+    // hold. We wait for the rest of that step, so that a row clamped by hold is
+    // not taken for a row written under a moving address.
     always @(addr) begin
         addr_time = $realtime;
         if (evaluating && $realtime < trip_time) read_lost = 16'hffff;
-        if (writing) begin
+        #0;
+        if (writing && hold !== 1'b1) begin
             lose_row(write_row);
             lose_row(addr);
             write_row = addr;
