@@ -291,3 +291,27 @@ run cleared 97 violations, met1 shorts and spacing among them, to 2 in five quic
 minutes of its stubborn-tile iteration on the last two, close to half of a 6-minute run. Two sites of padding in
 global placement and one in detailed placement spread the cells enough that the same block routes clean in four
 iterations of a few seconds each (flow/config.mk).
+
+## Model
+
+**$isunknown in Icarus.** Icarus 13 returns 1 for `$isunknown` of a concatenation even when every bit is known,
+which made the first model lose every row as soon as hold fell. The model tests unknowns with the reduction XOR
+instead (`^{a, b} === 1'bx`), as the bench driver already does.
+
+**Early ticks.** The model times its outputs by scheduled re-evaluation. A wait of a real number of nanoseconds is
+rounded to the 1 ps precision, so a tick could land a fraction before the settle time, find nothing to change and
+never come again, which left the zero bits unknown until the word line fell (218.8 ns model access against 74.3 ns).
+Every wait is now rounded up to the next picosecond.
+
+**Read current sweep on the extracted array.** A DC sweep of rbl on the extracted array ran for minutes, so the read
+current and sense trip are swept on one read column of 16 schematic cells (about 7 CPU-seconds) and only the rbl
+capacitance comes from the extracted array (AC at one frequency).
+
+**Reset during a write.** A reset in P1 to P3 of a write moves the address in the same time step as it drops
+wwl_en and raises hold. The model's address handler could run first, while the write still looked active, and lost
+row 0 besides the row being written, although hold clamps every word line (58 failed checks in the logic bench).
+The handler now waits out the time step and judges the address change only while hold is low.
+
+**A fault that the model could not see.** M8 of the read buffer drawn at L = 1 in the schematic cell lowers the read
+current only from 953 to 875 nA at tt, since M7 sets most of it, and the discharge is about 4 ns of a 74 ns access
+there. The planted fault uses a standard-Vt M7 instead (241 nA).
