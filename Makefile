@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout test signoff check clean
+.PHONY: all netlists cosim layout test signoff check clean function
 
 all: netlists cosim layout
 
@@ -32,6 +32,10 @@ signoff: all
 	exit $$status
 
 check: all test signoff
+
+# The macro's main job at the typical corner: every row written and read back on the extracted array
+function: all
+	signoff sim signoff/sram16x16.toml function --corner tt
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 * sram16x16 retention current, asleep at the retention supply
 .include $ROOT/circuits/sram_array.sp
 .include $ROOT/circuits/sram16x16.sp
-.include $ROOT/benches/retention_nodeset.inc
+.include $ROOT/benches/retention_state.inc
 
 * supplies
 vsupply supply 0 {vdd}
@@ -45,9 +45,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save vsupply#branch
+* Four corner cells, each as the difference of its storage nodes in the stored sense, so that a run whose
+* cells never took their nodesets shows as a cell at its metastable point.
+save vsupply#branch xmacro.xarray.xcell_0_0_q xmacro.xarray.xcell_0_0_qb xmacro.xarray.xcell_0_15_q
++ xmacro.xarray.xcell_0_15_qb xmacro.xarray.xcell_15_0_q xmacro.xarray.xcell_15_0_qb
++ xmacro.xarray.xcell_15_15_q xmacro.xarray.xcell_15_15_qb
 tran 50n 20u
 let i_vdd = -vsupply#branch
-wrdata retention.txt i_vdd
+let held_0_0 = v(xmacro.xarray.xcell_0_0_q) - v(xmacro.xarray.xcell_0_0_qb)
+let held_0_15 = v(xmacro.xarray.xcell_0_15_qb) - v(xmacro.xarray.xcell_0_15_q)
+let held_15_0 = v(xmacro.xarray.xcell_15_0_qb) - v(xmacro.xarray.xcell_15_0_q)
+let held_15_15 = v(xmacro.xarray.xcell_15_15_q) - v(xmacro.xarray.xcell_15_15_qb)
+wrdata retention.txt i_vdd held_0_0 held_0_15 held_15_0 held_15_15
 .endc
 .end

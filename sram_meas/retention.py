@@ -1,7 +1,8 @@
 """Mean supply current of the sleeping macro, from a transient.
 
 The last window is taken only if it agrees with the one before it, so that a cell still settling, or a
-decoupling capacitor draining back through the header, cannot pass as the retention current.
+decoupling capacitor draining back through the header, cannot pass as the retention current. The cells that the
+deck writes out must hold their data throughout, so that an array at its metastable point cannot pass either.
 """
 
 import argparse
@@ -35,15 +36,29 @@ def retention_current(waves, signal, window, tolerance):
     return last
 
 
+def check_held(waves, margin):
+    """Every held_* column is a cell's storage difference in its stored sense, and must stay above margin."""
+    held = [name for name in waves.columns if name.startswith("held")]
+    if not held:
+        raise wrdata.WaveformError(f"{waves.path}: no held cell in the waveform")
+    for name in held:
+        lowest = float(np.min(waves[name]))
+        if lowest < margin:
+            raise wrdata.WaveformError(f"{waves.path}: {name} falls to {lowest:.3f} V, below {margin:g} V")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="retention current i_vdd_na of a sleeping macro")
     parser.add_argument("waveform")
     parser.add_argument("--signal", default="i_vdd", help="supply current, positive when drawn")
     parser.add_argument("--window", type=float, default=2e-6, help="seconds")
     parser.add_argument("--tolerance", type=float, default=0.05)
+    parser.add_argument("--held-margin", type=float, default=0.2, help="volts between a held cell's nodes")
     args = parser.parse_args(argv)
     try:
-        current = retention_current(wrdata.load(args.waveform), args.signal, args.window, args.tolerance)
+        waves = wrdata.load(args.waveform)
+        check_held(waves, args.held_margin)
+        current = retention_current(waves, args.signal, args.window, args.tolerance)
     except wrdata.WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

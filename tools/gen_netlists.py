@@ -71,14 +71,18 @@ def macro_netlist():
     return "\n".join(lines) + "\n"
 
 
-def retention_nodesets(level):
-    """Checkerboard state of every cell for the retention bench."""
-    lines = ["* retention_nodeset: checkerboard storage state of every cell", HEADER]
+def retention_state(level):
+    """Checkerboard state of every cell for the retention bench, by the node names of the extracted array.
+
+    Initial conditions, not nodesets: with nodesets the operating point settled every cell at its metastable
+    point, where the transient then left it at 0 C or let it fall either way.
+    """
+    lines = ["* retention_state: checkerboard storage state of every cell of the extracted array", HEADER]
     for row in range(ROWS):
         for column in range(COLUMNS):
             cell = f"xmacro.xarray.xcell_{row}_{column}"
             q = level if (row + column) % 2 == 0 else 0
-            lines.append(f".nodeset v({cell}.q)={q:g} v({cell}.qb)={level - q:g}")
+            lines.append(f".ic v({cell}_q)={q:g} v({cell}_qb)={level - q:g}")
     return "\n".join(lines) + "\n"
 
 
@@ -178,7 +182,7 @@ def main():
     out = pathlib.Path(args.out)
     stale = []
     outputs = (("circuits/sram_array.sp", array_netlist()), ("circuits/sram16x16.sp", macro_netlist()),
-               ("benches/retention_nodeset.inc", retention_nodesets(0.4)),
+               ("benches/retention_state.inc", retention_state(0.4)),
                ("benches/macro_rig.inc", macro_rig()),
                *((f"benches/{name}.sp", macro_deck(name)) for name in MACRO_DECKS))
     for name, text in outputs:

@@ -88,6 +88,41 @@ driver and the array layout, runs the Python tests of the measurements and then 
 in signoff/. `make crossings` runs each block's shortest bench at the range crossings, outside CI; its results are in
 doc/design_notes.md.
 
+To watch the macro do its main job, run
+
+```
+make function
+```
+
+It builds what the bench needs, extracts the drawn array, and simulates the whole macro with its sequencer at the
+typical corner: every row written with its own word and read back. It prints the bit errors and the slowest read
+access, and takes about 25 minutes on one core.
+
+## Integrating the macro
+
+The macro needs two supplies. vdd feeds the array and, through the periphery header, the periphery. It is 0.6 to
+0.75 V while the macro is used and may drop to 0.4 V while it sleeps. The sequencer and the inputs of the
+level-down buffers sit in the tile's always-on 1.8 V domain, which must stay up during sleep. dout leaves at vdd
+levels, so a tile on another supply needs level shifters on it.
+
+The tile talks to the sequencer, not to the macro. A request is taken on the rising clock edge at which req and
+ready are both high, so the tile holds req, we, addr and din until then. A read's data is on dout within 200 ns of
+that edge (by P4 of the access) and stays there until the next read, so the tile can take it when ready rises
+again in P7. For sleep the tile raises sleep_req while no request
+is pending, waits for asleep, and only then lowers vdd. It must bring vdd back before it drops sleep_req, and ready
+rises again ten phases later. After reset the macro is asleep, so every reset is followed by a wake. The phase table
+and the handshake are in doc/datasheet.md.
+
+A user takes these files:
+
+| file | use |
+|---|---|
+| circuits/*.sp | the macro's netlist, sram16x16.sp at the top, for simulation and LVS |
+| layout/sram_array.tcl | the drawn array, written to GDS by `make layout` |
+| rtl/sequencer.sv | the access and sleep sequencer for the tile's always-on domain |
+| model/sram16x16_model.sv | the real-number model of the macro for the tile's own benches (doc/model.md) |
+| doc/datasheet.md | ports, timing and results |
+
 ## Layout of the repository
 
 | folder | contents |

@@ -202,7 +202,7 @@ that Icarus had already taken. The benches keep the analog clock.
 put the 1.8 V buffers at mid-rail and the whole periphery started from a hard operating point: 1,163 Newton
 iterations and about a third of a 1.2 us run on the extracted array. function, march, sleep and array_rows now start
 with `uic`, from 0 V everywhere, and reset holds the macro until 100 ns. The retention bench keeps its operating point,
-which its nodesets define.
+which its initial conditions define.
 
 **Where the whole-macro time goes.** One extracted array_rows run at ss_cold (ngspice rusage, 1.2 us) has 20,396
 equations for about 3,600 transistors, because every kit transistor brings internal nodes. Expanding the kit's
@@ -213,6 +213,15 @@ a step limit of 15 ns in place of 5 ns saved fewer points than it cost in iterat
 **Whole-macro runs past the time-out.** On the extracted array the function runs took over the 30 minutes that
 signoff allows a run by default while the whole sign-off shared the machine, so it stopped them and the row could not
 be judged. function, march, sleep and array_rows now allow 90 minutes and retention 60.
+
+**Retention on the extracted array held no data.** The retention bench set its checkerboard with nodesets named
+after the schematic (xcell_0_0.q), which the extracted array does not have (its nodes are xcell_0_0_q), so ngspice
+ignored all 512 with a warning. The operating point then left every cell at its metastable point (q and qb at
+0.22 V at 0 C), and the runs of the extracted macro measured an array that held nothing: at 27 C the cells fell to
+either value during the transient, and at 0 C they stayed metastable and drew 87 nA, more than at 27 C, which is how
+the datasheet's temperature sweep showed it. Nodesets under the extracted names still gave the metastable operating
+point. The state is now set by initial conditions (.ic, without uic), and the measurement fails a run in which any
+of four corner cells does not hold its value by at least 0.2 V.
 
 **Model bins and plain widths.** The level-downs and the row decoder gave their widths as expressions of subcircuit
 parameters. ngspice then keeps every model bin of the kit's devices for each of those instances, and setting up the
