@@ -39,7 +39,7 @@ def read_access(runs, out):
     axes.set_xlim(2.7, 5.0)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_title("march reads at ss_cold, 0.6 V")
+    axes.set_title("march reads at ss_cold, 0.6 V, extracted array")
     axes.legend(loc="upper right", fontsize="small")
     figure.tight_layout()
     figure.savefig(out / "march_ss_cold.png")

@@ -32,44 +32,51 @@ doc/design_review.rst and the failures met while sizing it in doc/design_notes.m
 
 ## Results
 
-The array is drawn and extracted (doc/layout.md), and every whole-macro bench of the macro configuration simulates
-the extracted array with the periphery as schematic. The figures below come from `bash .ci/run` with an empty HOME in
-a clean clone of commit dad9abf on 2026-12-23, on this machine (8 cores), unless a row names another run. That run
-was still going when these lines were written: the sleep and retention benches, the column and control benches
-and the fault were not finished, so their rows name the design runs that gave their
-figures, and the run's verdict and CPU time are not stated here. A separate `signoff run signoff/sram_array.toml` in
-a clean clone of the same commit ended SIGNOFF PASS.
+The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit a14be64 on 2026-12-23, on
+this machine (8 cores): both configurations ended SIGNOFF PASS, in 68 minutes and 430 CPU-minutes. The array is
+drawn and extracted (doc/layout.md). function, march, sleep, retention and array_rows simulate the extracted array
+with the periphery as schematic, while hold_snm, write_far and column_read use single schematic cells with the line
+loads of the drawn array. signoff labels a row "on the schematic" whenever any cell of its bench is schematic.
 
 | row | limit | worst figure | worst corner | source |
 |---|---|---|---|---|
-| function, every row written and read back | 0 bits | 0 bits | all five | extracted array, CI run |
-| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five | extracted array, CI run |
-| read access time | 200 ns | 123.2 ns | ss_cold | extracted array, CI run |
-| array_checkerboard, rows 0 and 15 of the drawn array | 0 bits | 0 bits (122.9 ns access at ss_cold) | all five | extracted array, sram_array run |
-| DRC (KLayout and Magic), LVS, extraction of sram_array | clean, match | clean, match | | layout, sram_array run |
-| slowest column read of 20 mismatch samples | 200 ns | 160.2 ns | ss_cold | schematic cells, line loads of the drawn array, `signoff sim --samples 20` |
-| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 228.0 ns | ss_cold | schematic, `signoff sim --samples 30` at each corner |
-| single-bit write at fs_cold without the row float, over the write with it | at least 1.5 | no write without the float (gain 2.99) | fs_cold | schematic, `signoff sim` |
-| hold SNM at 0.4 V, mean minus 3 sigma | at least 40 mV | not restated | | the core is unchanged since the first cut (59.6 mV at fs_cold) |
-| sequencer through the OpenROAD flow: routing and antenna violations | 0 | 0 | | routed block, `signoff sim ... flow` on 8462c91 (doc/flow.md) |
-| sequencer setup and hold slack, 5% derate | at least 0 ns | 3.57 ns setup, 0.19 ns hold | slow, fast | routed block, same run |
-| model, sequencer bench and reset test | | none | | not built, in signoff/pending |
+| function, every row written and read back | 0 bits | 0 bits | all five | extracted array |
+| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five | extracted array |
+| read access time, slowest read of the march | 200 ns | 124.8 ns | ss_cold | extracted array |
+| array_checkerboard, rows 0 and 15 of the drawn array | 0 bits | 0 bits (124.6 ns access) | all five | extracted array |
+| DRC (KLayout and Magic), LVS, extraction of sram_array | clean, match | clean, match | | layout |
+| hold SNM at 0.4 V, mean minus 3 sigma of 100 samples | at least 40 mV | 59.6 mV | fs_cold | schematic cell |
+| hold SNM at 0.3 V (stretch) | at least 20 mV | 7.3 mV, missed | fs_cold | schematic cell |
+| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 234.3 ns | ss_cold | schematic cells |
+| pattern held 10 us asleep at 0.4 V, then read | 0 bits | 0 bits | all five | extracted array |
+| sleep release to the first correct read | 1500 ns | 791.2 ns | fs_cold | extracted array |
+| retention current at 0.4 V, 27 C | 50 nA | 5.2 nA | tt | extracted array |
+| retention current at 0.4 V, 70 C (no limit) | | 71.5 nA at tt, 539.3 nA at ff_hot | | extracted array |
+| slowest column read of 20 mismatch samples | 200 ns | 144.8 ns | ss_cold | schematic cells |
+| single-bit write at fs_cold without the row float, over the write with it | at least 1.5 | 2.99 | fs_cold | schematic cells |
+| dout while hold is high during the wake | 60 mV | 5.9 mV | fs_cold | schematic |
+| model against transistors on read access at 0.6 V | 15% | 9.6% (81.5 against 74.3 ns) | tt | model and extracted array |
+| sequencer bench around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | | logic (Icarus) |
+| sequencer through the OpenROAD flow: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 3.57 ns, 0.19 ns | slow and fast libraries | routed block |
 
-The range crossings (`make crossings`) and the extracted line loads against the first estimates are in
-doc/design_notes.md. Whole-macro runs on the extracted array take 30 to 45 minutes each while the sign-off fills the
-machine, so the whole run is far above the 150 CPU-minutes we aim for; the causes measured so far are in the same
-notes under Benches.
+The four planted faults are each caught: the periphery header driven with the wrong polarity (retention_current),
+a standard-Vt M7 in the schematic cell (model_agreement), ready raised one phase early in the sequencer
+(logic_bench) and, in the drawn array, wbl and wblb crossed at the pins of the mirrored columns (lvs).
+
+The whole run takes 430 CPU-minutes, far above the 150 we aim for, so a CI machine with 2 cores would need about
+three and a half hours. Most of it is the twenty whole-macro transients on the extracted array. What was tried and
+measured is in doc/design_notes.md under Benches, and the item stays open in signoff/pending. The range crossings
+(`make crossings`) and the extracted line loads against the first estimates are in the same notes.
 
 ![Hold butterfly](doc/hold_butterfly.png) ![March reads at ss_cold](doc/march_ss_cold.png)
 ![Drawn array](doc/sram_array_layout.png)
 
-The butterfly and march plots are from the first cut (drawn by `PYTHONPATH=. python3 tools/plot_results.py`, which
-needs matplotlib), and the layout picture from `make layout-plots`.
+The butterfly and march plots are drawn from the folders of that run by
+`PYTHONPATH=. python3 tools/plot_results.py --runs build/signoff/sram16x16/spec` (needs matplotlib), and the layout
+picture by `make layout-plots`.
 
 The whole-macro benches simulate the sequencer in Icarus inside ngspice (d_cosim) and drive the macro through kit
-1.8 V buffers, with the supply fed through 10 ohm. The planted faults are the periphery header driven with the wrong
-polarity (caught by retention_current) and, in the drawn array, wbl and wblb crossed at the pins of the mirrored
-columns (caught by lvs in the sram_array run).
+1.8 V buffers, with the supply fed through 10 ohm.
 
 ## Setup and test
 
@@ -96,7 +103,7 @@ make function
 
 It builds what the bench needs, extracts the drawn array, and simulates the whole macro with its sequencer at the
 typical corner: every row written with its own word and read back. It prints the bit errors and the slowest read
-access, and takes about 25 minutes on one core.
+access, and takes about 20 minutes on one core (33 minutes in the CI run above, with the machine full).
 
 ## Integrating the macro
 
@@ -128,10 +135,12 @@ A user takes these files:
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; sram_array.sp and sram16x16.sp are generated by tools/gen_netlists.py |
+| tools/ | the netlist and deck generator, the line-load table and the plot scripts |
 | layout/ | the Magic script that draws the array; `make layout` writes build/layout/sram_array.gds |
 | rtl/ | the sequencer |
 | flow/ | the sequencer's OpenROAD flow script, its configuration and SDC (doc/flow.md) |
-| benches/ | ngspice testbenches, the d_cosim bench driver (benches/cosim/) and the generated macro rig |
+| model/ | the real-number SystemVerilog model and its bench (doc/model.md) |
+| benches/ | ngspice testbenches, the d_cosim bench driver (benches/cosim/), the generated whole-macro decks and rig, and the sequencer's testbenches (benches/logic/, doc/logic.md) |
 | sram_meas/ | Python measurements that the benches call after each run |
 | tests/ | tests of the measurements, operation files of the benches (tests/cases/) and planted faults (tests/faults/) |
 | signoff/ | the locked limits, the two configurations (macro and drawn array) and the pending list |

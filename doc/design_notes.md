@@ -239,6 +239,33 @@ CPU-seconds, both runs side by side by hand on the march deck of dad9abf). The m
 and its access grew from 81.6 to 83.4 ns, which errs on the slow side. reltol stays at 1e-3. The four whole-macro
 decks are now written by tools/gen_netlists.py from one template, and each run ends 55 ns after the driver's done.
 
+**CI cost out of reach.** The CI run of a14be64 (8 cores, both configurations SIGNOFF PASS) took 68 minutes and 430
+CPU-minutes, against 150 CPU-minutes aimed at. Its run folders give the time of each bench (wall time of each
+single-threaded run, summed, with the machine full):
+
+| bench | runs | minutes |
+|---|---|---|
+| function | 5 | 162 |
+| march | 5 | 87 |
+| sleep | 5 | 86 |
+| array_rows | 5 | 72 |
+| write_far | 150 | 45 |
+| retention | 3 | 16 |
+| column_read, control_smoke, hold_snm, periphery_wake | 1,080 | 30 |
+| model, flow, logic | 3 | 8 |
+
+The twenty whole-macro transients on the extracted array are about four fifths of the run. Each has 20,396
+equations, most of them internal nodes of the kit's transistors, and takes about 33 ms a Newton iteration, half in
+device evaluation and half in factoring, with three iterations a time point. An idle clock period costs about 40
+time points, because every corner of the tile clock's edges is a breakpoint after which ngspice restarts from a
+small step, and a period with an access about 100. The accesses, corners and the 10 us of sleep are fixed by the
+specification, so 150 CPU-minutes would need each time point four times cheaper. What was tried, with its effect:
+step limits, fewer sweep points and no operating point (saved about 30%, earlier notes); a digital d_osc clock (voided
+the runs); a clock with one edge a period (wrong once rwl_en and float_en use the falling edge); trtol restored to 7
+(no gain); coupling capacitors to ground (10%); looser tolerances with a 20 ns step limit (20%, kept); plain widths
+(30 s a run, kept); KLU in retention (half of that bench, kept). On a CI machine with 2 cores the run would take
+about three and a half hours, over the 120 minutes such a machine allows. The item stays open in signoff/pending.
+
 ## Layout
 
 **Gate contact merged into an end cap.** In the first drawn array q and qb were one net in every cell, so LVS saw

@@ -83,22 +83,18 @@ takes one. The [[fault]] entry `ready_one_phase_early` expects it to fail logic_
 
 ## Results
 
-`signoff sim signoff/sram16x16.toml logic --corner tt` on commit 5ca4315 printed:
+In the CI run of commit a14be64 (`bash .ci/run`, both configurations SIGNOFF PASS) the logic bench printed:
 
 | figure | value |
 |---|---|
-| logic.failures | 58 |
+| logic.failures | 0 |
 | logic.unknown_outputs | 0 |
 
-The bench made 186,603 checks and compared 502 read words. All 58 failures come from one behaviour of the model. A
-reset during P1 to P3 of a write moves addr_q to 0 in the same time step as wwl_en falls and hold rises. The
-model's handler for an address change still sees the write in progress and marks row 0 unknown as well as the row
-being written, although hold already clamps every word line and the new row could not be decoded before wwl_en is
-low. Whether it does so depends on the order in which Icarus runs the model's processes within that time step. The
-next read of row 0 then gives x (3 reads, with the 55 held-word checks that follow them). With a local copy of the
-model that ignores an address change while hold is high, the same bench printed 0 failures; that copy is not part
-of the project. logic_bench stays in signoff/pending until the model is corrected.
+The bench made 186,603 checks, compared 502 read words and applied 193 resets, in every state and phase and in
+both halves of the clock period. The faults check of the same run applied tests/faults/ready_one_phase_early.patch
+and saw logic_bench fail, so the fault is caught.
 
-On a copy of commit 5ca4315 with the fault applied by `patch -p1`, `python3 -m sram_meas.logic` printed
-failures = 2937 and unknown_outputs = 0, so the bench catches the fault. The faults check of signoff has not been
-run on it, and it cannot count the fault while logic_bench also fails without it.
+An earlier run of the bench found 58 failures, all from the model. A reset during P1 to P3 of a write moves addr_q
+to 0 in the same time step as wwl_en falls and hold rises, and the model's handler for an address change could run
+first and mark row 0 unknown besides the row being written. The model now waits out that time step (the design
+notes, Model).
