@@ -46,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 * Four corner cells, each as the difference of its storage nodes in the stored sense, so that a run whose
-* cells never took their nodesets shows as a cell at its metastable point.
+* cells never took their initial state shows as a cell at its metastable point.
 save vsupply#branch xmacro.xarray.xcell_0_0_q xmacro.xarray.xcell_0_0_qb xmacro.xarray.xcell_0_15_q
 + xmacro.xarray.xcell_0_15_qb xmacro.xarray.xcell_15_0_q xmacro.xarray.xcell_15_0_qb
 + xmacro.xarray.xcell_15_15_q xmacro.xarray.xcell_15_15_qb

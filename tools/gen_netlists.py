@@ -122,7 +122,7 @@ def macro_rig():
     return "\n".join(lines) + "\n"
 
 
-# whole-macro decks: title, driver image, supply source and run length
+# whole-macro decks: title, whether the deck brings the periphery itself, supply source and run length
 # Each run ends 55 ns after the driver's done, which falls at the same time at every corner because the
 # sequence is counted in clock periods.
 PERIPHERY = ["level_down", "periphery_header", "row_decoder", "sleep_clamp", "write_driver", "read_column"]
