@@ -1,4 +1,5 @@
 hold_snm: butterfly of one bitcell10t in retention
+.include $ROOT/circuits/bitcell10t.sp
 
 .param ropen = 1e15
 

@@ -294,9 +294,12 @@ proc draw_bitcell {} {
     place $rp left $cx_rp $y_rp M9
 
     # wells and taps
+    # The well reaches past the top edge far enough to enclose the n-tap there, so that the
+    # cell is legal alone; in the array it lies inside the mirrored neighbour's well.
     set x_notch [expr {min($cx_rd - [get $rd w] / 2.0, $cx_rf - [get $rf w] / 2.0) - $nwell_ndiff}]
-    rect nwell 0 $nwell_core $x_notch $height
-    rect nwell $x_notch $nwell_read $width $height
+    set well_top [up [expr {$height + 0.145 + $nwell_pdiff}]]
+    rect nwell 0 $nwell_core $x_notch $well_top
+    rect nwell $x_notch $nwell_read $width $well_top
     foreach x [list 0 $dx] {
         tap p [expr {$x - 0.145}] [expr {$y_vss - 0.24}] [expr {$x + 0.145}] [expr {$y_vss + 0.24}] [list $x $y_vss]
         rect li [expr {$x - 0.085}] [expr {$y_vss - 0.165}] [expr {$x + 0.085}] [expr {$y_vss + 0.165}]
@@ -538,11 +541,37 @@ proc draw_array {} {
     }
 }
 
+# bitcell10t alone, for its own checks and for the benches of single cells
+# The ports are labelled only after the array is written, so that the array's
+# cells carry no labels of their own.
+proc label_bitcell {} {
+    global cell bitline_width signal_line supply_line vdd_line
+    load bitcell10t
+    set index 0
+    foreach name {wbl wblb} {
+        set x $cell($name)
+        pin m1 $name [expr {$x - $bitline_width / 2.0}] -0.145 [expr {$x + $bitline_width / 2.0}] 0.3 [incr index]
+    }
+    foreach {name width} [list wwl $signal_line rwl $signal_line] {
+        set y $cell(y_$name)
+        pin m2 $name 0 [expr {$y - $width / 2.0}] 0.4 [expr {$y + $width / 2.0}] [incr index]
+    }
+    set x $cell(rbl)
+    pin m1 rbl [expr {$x - $bitline_width / 2.0}] -0.145 [expr {$x + $bitline_width / 2.0}] 0.3 [incr index]
+    set y $cell(y_vvdd)
+    pin m2 vvdd 0 [expr {$y - $supply_line / 2.0}] 0.4 [expr {$y + $supply_line / 2.0}] [incr index]
+    pin m2 vdd 0 [expr {$cell(height) - $vdd_line / 2.0}] 0.4 $cell(height) [incr index]
+    set y $cell(y_vss)
+    pin m2 vss 0 [expr {$y - $supply_line / 2.0}] 0.4 [expr {$y + $supply_line / 2.0}] [incr index]
+}
+
 if {[catch {
     draw_bitcell
     draw_header
     draw_array
     gds write sram_array.gds
+    label_bitcell
+    gds write bitcell10t.gds
 } error]} {
     puts stderr "sram_array.tcl: $error"
     exit 1

@@ -24,8 +24,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default="build/extracted/sram_array.spice")
     parser.add_argument("--count", type=int, default=16, help="lines of each kind")
+    parser.add_argument("--cell", help="extraction of the lone bitcell, whose share of each line is printed too")
     args = parser.parse_args()
     total = read_caps(args.netlist)
+    if args.cell:
+        # A bench that holds extracted cells puts on each line only what its cells do not carry.
+        share = read_caps(args.cell)
+        print("| line | one cell fF | whole line, mean fF |")
+        print("|---|---|---|")
+        for name in LINES:
+            values = [total[f"{name}{index}"] for index in range(args.count)]
+            if share[name] and any(values):
+                print(f"| {name} | {share[name]:.2f} | {sum(values) / len(values):.1f} |")
+        print()
     print("| line | min fF | max fF | mean fF |")
     print("|---|---|---|---|")
     for name in LINES:
