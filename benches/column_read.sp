@@ -107,21 +107,31 @@ xzero_13 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 xzero_14 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 xzero_15 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 
-* the other 14 cells of rows 0 and 1, estimated as gate load: 8 fF a cell on rwl (M7 and
-* M10) and 8 fF a cell on wwl (M5 and M6)
+* the other 14 cells of rows 0 and 1, as gate load: 8 fF a cell on rwl (M7 and M10)
+* and 8 fF a cell on wwl (M5 and M6)
 cload_rwl0 rwl0 0 112f
 cload_rwl1 rwl1 0 112f
 cload_wwl0 wwl0 0 112f
 cload_wwl1 wwl1 0 112f
 
-* wire, from the drawn array: 14 fF a column on rbl with 10 fF more for the route to the column,
-* 33 fF on rwl and 35 fF on wwl a row
-cwire_rbl_one rbl_one 0 24f
-cwire_rbl_zero rbl_zero 0 24f
-cwire_rwl0 rwl0 0 33f
-cwire_wwl0 wwl0 0 35f
-cwire_rwl1 rwl1 0 33f
-cwire_wwl1 wwl1 0 35f
+* wire beyond the extracted cells
+* Each cell carries its own share of every line (tools/line_caps.py --cell): 0.89 fF of rbl,
+* 2.21 fF of rwl, 1.76 fF of wwl and 1.06 fF of wbl and wblb. The 16 cells of a column
+* already make up the array's 14.1 fF of rbl, so rbl keeps only the 10 fF route estimate.
+* Rows 0 and 1 hold 2 cells each here, so they keep the extracted line less 2 cells:
+* rwl0 33.9 - 4.4 = 29.5 fF, rwl1 34.1 - 4.4 = 29.7 fF, wwl0 28.5 - 3.5 = 25.0 fF and
+* wwl1 34.0 - 3.5 = 30.5 fF.
+cwire_rbl_one rbl_one 0 10f
+cwire_rbl_zero rbl_zero 0 10f
+cwire_rwl0 rwl0 0 29.5f
+cwire_wwl0 wwl0 0 25.0f
+cwire_rwl1 rwl1 0 29.7f
+cwire_wwl1 wwl1 0 30.5f
+
+* rbl to rbl coupling of mirrored neighbour columns, 2.5 fF in the array extraction
+* The lone cell is extracted without a neighbour, so this comes on top of its share. The
+* falling rbl_zero pulls rbl_one down through it while the keeper holds rbl_one up.
+ccouple_rbl rbl_one rbl_zero 2.5f
 
 * stored data
 .ic v(xone_0.q)={vdd} v(xone_0.qb)=0
@@ -162,7 +172,9 @@ cwire_wwl1 wwl1 0 35f
 .ic v(xone_1.qbb)=0 v(xone_2.qbb)=0 v(xone_3.qbb)=0 v(xone_4.qbb)=0 v(xone_5.qbb)=0 v(xone_6.qbb)=0 v(xone_7.qbb)=0 v(xone_8.qbb)=0 v(xone_9.qbb)=0 v(xone_10.qbb)=0 v(xone_11.qbb)=0 v(xone_12.qbb)=0 v(xone_13.qbb)=0 v(xone_14.qbb)=0 v(xone_15.qbb)=0
 
 * each latch starts holding the opposite of the bit it will read
-.ic v(xread_one.stored)={vdd} v(xread_zero.stored)=0
+.ic v(xread_one.stored)={vdd} v(xread_one.stored_b)=0
+.ic v(xread_zero.stored)=0 v(xread_zero.stored_b)={vdd}
+
 * figures
 .options klu
 .control
@@ -189,24 +201,28 @@ echo "rwl1_peak_mv = $&rwl1_peak_mv"
 meas tran rbl_one_min min v(rbl_one) from=$&window_start to=$&window_end
 meas tran dout_one_held find v(dout_one) at=$&held_at
 meas tran dout_zero_held find v(dout_zero) at=$&held_at
-let dout_ok_one = dout_one_held gt high
-let dout_ok_zero = dout_zero_held lt low
+
+* A latch that already holds its bit at P0 has not been read, so that bit fails.
+meas tran dout_one_start find v(dout_one) at=$&p0
+meas tran dout_zero_start find v(dout_zero) at=$&p0
+let dout_ok_one = (dout_one_start lt low) * (dout_one_held gt high)
+let dout_ok_zero = (dout_zero_start gt high) * (dout_zero_held lt low)
 let dout_ok = dout_ok_one * dout_ok_zero
 echo "dout_ok = $&dout_ok"
 echo "dout_ok_one = $&dout_ok_one"
 echo "dout_ok_zero = $&dout_ok_zero"
 
-* A bit that never reaches dout is printed as the whole window from P0 to the end of the run.
+* A bit that fails either check is printed as the whole window from P0 to the end of the run.
 let t_read_one_ns = (600e-9 - p0)*1e9
 let t_read_zero_ns = (600e-9 - p0)*1e9
 if dout_ok_one
-  meas tran t_one when v(dout_one)=$&high cross=last
+  meas tran t_one when v(dout_one)=$&high cross=last from=$&p0
   let t_read_one_ns = (t_one - p0)*1e9
 end
 if dout_ok_zero
-  meas tran t_sense when v(xread_zero.sense)=$&half rise=1
-  meas tran sense_threshold find v(rbl_zero) when v(xread_zero.sense)=$&half rise=1
-  meas tran t_zero when v(dout_zero)=$&low cross=last
+  meas tran t_sense when v(xread_zero.sense)=$&half rise=1 from=$&window_start
+  meas tran sense_threshold find v(rbl_zero) when v(xread_zero.sense)=$&half rise=1 from=$&window_start
+  meas tran t_zero when v(dout_zero)=$&low cross=last from=$&p0
   let t_read_zero_ns = (t_zero - p0)*1e9
   let t_rbl_ns = (t_sense - window_start)*1e9
   let t_sense_out_ns = (t_zero - t_sense)*1e9

@@ -13,7 +13,9 @@ xkeeper rbl sense vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122
 * sense inverter
 * Low-Vt NMOS below L = 0.35 lose most of their current to the reverse short-channel effect
 * (0.23 against 0.84 uA/um at ss_cold), so every NMOS in this block is drawn at 0.35.
-* The 2:1 ratio keeps the trip point 120 mV below vddp at fs_cold, where the PMOS is strong.
+* The 2:1 ratio raises the trip point, so a zero read needs less rbl swing. The strong PMOS
+* at fs lifts it close to vddp, which sets the keeper margin: DC trip point (sense at half
+* vddp, no mismatch) 384 mV at ss_cold, 534 mV at fs_cold and 563 mV at fs 70 C.
 xsense_p sense rbl vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsense_n sense rbl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -26,8 +28,11 @@ xpass_n sense latch_en stored vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0
 xpass_p sense latch_en_b stored vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * latch loop, feedback only while latch_en is low
+* At fs 70 C the closed pass PMOS leaks about 0.2 uA from a high stored node, which then sits
+* 20 mV below vddp. forward_n is wide so that the forward inverter trips well below that
+* level. At 0.42 um, 10 of 300 mismatch samples lost a held zero within 2 us.
 xforward_p stored_b stored vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xforward_n stored_b stored vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xforward_n stored_b stored vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_p1 hold_p stored_b vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhold_p2 stored latch_en hold_p vddp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhold_n2 stored latch_en_b hold_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
