@@ -99,6 +99,21 @@ which asked for a low-Vt keeper sized at fs_hot.
 The 2:1 low-Vt sense inverter at L = 0.35 leaves about 120 mV of keeper margin at fs_cold, at some cost in speed at
 ss_cold, where its threshold is only about 190 mV.
 
+**Sense trip point, DC against the bench.** The netlist comment used to put the trip point 120 mV below vddp at
+fs_cold. A DC sweep of rbl on the read column alone, without mismatch, taking the rbl level at which sense crosses
+half of vddp, gives the figures below (`signoff sim` on a scratch configuration, commit 0a90920). At fs and 70 C the
+trip point is only 37 mV below vddp. The comment now gives these figures, and the model finds its own v_trip by the
+same kind of sweep.
+
+| corner | ss_cold | tt | fs_cold | fs, 70 C | sf_hot | ff_hot (0.75 V) |
+|---|---|---|---|---|---|---|
+| DC trip point | 384 mV | 428 mV | 534 mV | 563 mV | 333 mV | 528 mV |
+
+column_read prints sense_threshold_mv as the rbl level when sense crosses half of vdd during the zero read. rbl is
+still falling while sense rises, so this figure sits below the DC trip point, by about 50 mV at fs 70 C and by about
+215 mV at ss_cold. Note that keeper_margin_mv is taken against it, so it is the margin of a read in progress, not the
+margin of a bit line at rest.
+
 **Read glitch.** The latch is transparent from P1, while rbl is still precharged, so dout pulses high during a zero
 read that follows a zero. The access time includes it because it is measured to the last time a bit leaves its band.
 
@@ -130,6 +145,47 @@ drawn):
 edge was 160.2 ns at ss_cold (sigma 10.4 ns), 125.7 ns at fs_cold and 78.7 ns at sf_hot, and the smallest keeper
 margin 125 mV at fs_cold (column_read with the line loads of the drawn array, `signoff sim --samples 20`). Wider M8
 and M10 also narrowed the spread: the first cut had a sigma of 15.8 ns at ss_cold.
+
+**Output latch lost a held zero at fs, 70 C.** column_read at fs_cold with temp = 70 (20 samples, commit 0a90920)
+gave t_read_one_ns = -151.1 ns in sample 3 and -50.0 ns in sample 10. The one column's latch starts holding a zero
+(stored high), as a read of row 1 would leave it, and in those samples it flipped to a one 36 and 137 ns into the
+run, before P0. The bench then timed the read to that crossing. At fs and 70 C the closed pass PMOS leaks about
+0.2 uA from stored to the low sense node, so stored sits about 20 mV below vddp. The forward inverter (0.42/0.42
+then) trips only a few tens of millivolts below that, and with mismatch the loop has no stable high state left, so
+stored_b creeps up and the latch flips. The read column alone, its latch closed on a zero for 2 us at fs and
+70 C, lost the bit in 10 of 300 samples (a scratch deck under `signoff sim`). In the macro this would turn a read
+zero into a one between reads. forward_n is now 1/0.35. The same deck then keeps the zero in all 300 samples, and
+stored_b stays below 45 mV, against up to 287 mV before. With the old size the zero held for 2 us in 100 samples
+each at fs_cold, fs at 50 C, tt, sf_hot and ff_hot, and with the new size a held one stays put at sf_hot and
+ff_hot, where the wider NMOS leaks most.
+
+**A read timed by a left-over state.** The bench took the last crossing of dout over the whole run, so a latch
+that already held its value was given a time before P0. Each latch now starts on both nodes opposite the bit it
+will read, and a bit whose dout is not in the opposite 10% band at P0 fails. Its dout_ok figure is then 0 and its
+time the whole window (412.5 ns). The crossings are searched from P0 only, so a negative time can no longer
+be printed. With the old latch, the same 20 samples at fs and 70 C now give 412.5 ns in samples 3 and 10, and the
+row fails as it should.
+
+**Extracted cell in column_read.** The bench now runs the extracted bitcell, which carries its own share of every
+line (0.89 fF of rbl, 2.21 fF of rwl, 1.76 fF of wwl, 1.06 fF of each write bit line). rbl keeps only the 10 fF
+route estimate, and rows 0 and 1 keep their extracted line less their 2 cells (for example rwl0, 33.9 - 4.4 =
+29.5 fF). The 2.5 fF of rbl-to-rbl coupling between mirrored neighbour columns is added between the two columns.
+At fs and 70 C without mismatch, rbl_one now falls to 591.9 mV during the zero read of its neighbour, against
+598.2 mV before these changes.
+
+**Read under mismatch, extracted cell.** With the changes above, `signoff sim signoff/sram16x16.toml column_read` at
+each corner, 20 samples, on commit f1db31f, gives the figures below. The lone zero is the slower read except at
+sf_hot, where the one read takes about 2 ns longer, and at ff_hot, where both take 66.5 ns. Every sample of every
+case passes. The fs, 70 C case has its own row, column_read_slowest_fs_70c, since it is not one of the five corners.
+
+| case | slowest t_read_ns | sigma | smallest keeper_margin_mv | sense_threshold_mv |
+|---|---|---|---|---|
+| ss_cold | 153.4 ns | 8.2 ns | 360.9 mV | 117.9 to 199.9 mV |
+| fs_cold | 118.5 ns | 4.8 ns | 100.5 mV | 406.9 to 474.3 mV |
+| fs, 70 C | 88.1 ns | 2.1 ns | 61.2 mV | 475.7 to 530.6 mV |
+| sf_hot | 79.9 ns | 0.7 ns | 394.9 mV | 74.6 to 180.8 mV |
+| tt | 87.8 ns | 1.8 ns | 265.2 mV | 223.0 to 300.0 mV |
+| ff_hot | 66.7 ns | 0.07 ns | 340.2 mV | 307.0 to 388.4 mV |
 
 **column_read cost.** With the whole row decoder, 14 more read columns and 28 more cells as loads the bench took 53 s
 a run, so 60 mismatch runs would have cost most of an hour. The bench now keeps both predecoders and rows 0 and 1, and
