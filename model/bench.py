@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from sram_meas import reads, wrdata
+from sram_meas import reads, snm, wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OPS = ROOT / "tests/cases/model_read.ops"
@@ -23,7 +23,10 @@ AC_HZ = 1e6
 SWEEP_STEP = 0.002
 SUPPLY_STEP = 0.05
 HEADER_DROP = 0.02
-TRANSISTOR_STOP_NS = 1860
+# reset, periphery wake and the tail after done, then one access period per read or write
+TRANSISTOR_SETTLE_NS = 860
+TRANSISTOR_ACCESS_NS = 500
+CLOCK_NS = 62.5
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -54,24 +57,69 @@ def spice_number(word):
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
-def net_capacitance(text, net, subckt="sram_array"):
-    """Sum of the extracted capacitors with one terminal on net, in farads."""
+def net_capacitances(text, subckt="sram_array"):
+    """Net name to the sum of the extracted capacitors with one terminal on it, in farads."""
     body = subckts(text).get(subckt)
     if body is None:
         raise BenchError(f"the netlist holds no subcircuit {subckt}")
-    total = 0.0
-    count = 0
+    totals = {}
     for line in body.splitlines():
         words = line.split()
-        if len(words) < 4 or not words[0].lower().startswith("c"):
+        if len(words) < 4 or not words[0].lower().startswith("c") or words[1] == words[2]:
             continue
-        if (words[1] == net) == (words[2] == net):
-            continue
-        total += spice_number(words[3])
-        count += 1
-    if count == 0:
+        value = spice_number(words[3])
+        for net in words[1:3]:
+            totals[net] = totals.get(net, 0.0) + value
+    return totals
+
+
+def net_capacitance(text, net, subckt="sram_array"):
+    """Sum of the extracted capacitors with one terminal on net, in farads."""
+    total = net_capacitances(text, subckt).get(net)
+    if total is None:
         raise BenchError(f"no extracted capacitor on {net} in {subckt}")
     return total
+
+
+def wire_beyond_cells(array_caps, cell_caps, net, port, cells=16):
+    """Extracted capacitance of an array line less the part that its cells carry in their own extraction.
+
+    The drawn cell is extracted alone with the wire inside it, so a deck built from that cell
+    adds only the rest. A few per cent over the array figure is rounding of the coupling caps.
+    """
+    if net not in array_caps:
+        raise BenchError(f"no extracted capacitor on {net} in the array")
+    if port not in cell_caps:
+        raise BenchError(f"no extracted capacitor on {port} in the cell")
+    total = array_caps[net]
+    beyond = total - cells * cell_caps[port]
+    if beyond < -0.1 * total:
+        raise BenchError(f"{cells} cells carry {cells * cell_caps[port] * 1e15:.2f} fF of {net}, "
+                         f"more than the array's {total * 1e15:.2f} fF")
+    return max(beyond, 0.0)
+
+
+def access_junction(text, gate="wwl", line="wbl", subckt="bitcell10t"):
+    """Model, width, length, and the area and perimeter of the bit line junction of the cell's write access device."""
+    body = subckts(text).get(subckt)
+    if body is None:
+        raise BenchError(f"the netlist holds no subcircuit {subckt}")
+    for text_line in body.splitlines():
+        words = text_line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[2] != gate:
+            continue
+        if line not in (words[1], words[3]):
+            continue
+        values = {}
+        for word in words[6:]:
+            key, _, value = word.partition("=")
+            values[key.lower()] = spice_number(value)
+        side = "d" if words[1] == line else "s"
+        try:
+            return words[5], values["w"], values["l"], values[f"a{side}"], values[f"p{side}"]
+        except KeyError as missing:
+            raise BenchError(f"{subckt}: {words[0]} has no {missing.args[0]}") from None
+    raise BenchError(f"{subckt}: no device between {line} and the cell with its gate on {gate}")
 
 
 # tables and waveforms
@@ -192,10 +240,10 @@ def cell_deck(header, netlist, supply):
     return "\n".join(lines) + "\n"
 
 
-def pulse(name, edges, vddh):
-    """1.8 V tile flop output through a kit buffer, toggling at each time in edges (ns), starting low."""
-    points = ["0 0"]
-    level = 0.0
+def pulse(name, edges, vddh, high=False):
+    """1.8 V tile flop output through a kit buffer, toggling at each time in edges (ns)."""
+    level = vddh if high else 0.0
+    points = [f"0 {level}"]
     for edge in edges:
         points.append(f"{edge}n {level}")
         level = vddh - level
@@ -303,8 +351,161 @@ def header_deck(header, netlist, supply, vddh):
     return "\n".join(lines) + "\n"
 
 
+# Write of row 7 as the sequencer runs it, in ns. WRITE_PHASES follows the sequencer's phase table
+# (float_en and wwl_en, rise and fall after the P0 edge) and must change with it.
+WRITE_PHASES = {"float_en": (31.25, 156.25), "wwl_en": (62.5, 250.0)}
+WRITE_ROW = 7
+WRITE_STORED = 0xaaaa
+WRITE_WORDS = [0xaaab, 0xaaaa, 0x5555, 0xaaaa]
+WRITE_START_NS = 100
+WRITE_PERIOD_NS = 300
+
+
+def write_p0(access):
+    return WRITE_START_NS + access * WRITE_PERIOD_NS
+
+
+def write_deck(header, netlist, supply, vddh, wires, access, name="write"):
+    """One row of 16 cells with its header, write drivers, decoder and level-downs: bit 0 alone, then every bit.
+
+    wires holds the extracted line capacitance beyond the cells (wbl0..15, wblb0..15, wwl, vvdd, flt). The other
+    15 cells of each column are one access device of 15 times the width, off, for their junctions.
+    """
+    model, width, length, area, perimeter = access
+    row = WRITE_ROW
+    address = [(row >> bit) & 1 for bit in range(4)]
+    lines = deck_head("write of one row through the row float", header, netlist) + [
+        f"vsupply supply 0 {supply}",
+        "rsupply supply vdd 10",
+        f"vhigh vddh 0 {vddh}",
+        "vlow low_src 0 0",
+        "xbuf_low low_src 0 0 vddh vddh low_h sky130_fd_sc_hd__buf_2",
+        f"vhigh_src high_src 0 {vddh}",
+        "xbuf_high high_src 0 0 vddh vddh high_h sky130_fd_sc_hd__buf_2",
+        "xld_sleep low_h sleep vdd 0 level_down",
+        "xheader sleep vddp vdd 0 periphery_header",
+    ]
+    for enable in ("float_en", "wwl_en"):
+        rise, fall = WRITE_PHASES[enable]
+        edges = []
+        for index in range(len(WRITE_WORDS)):
+            edges += [write_p0(index) + rise, write_p0(index) + fall]
+        lines += pulse(enable, edges, vddh)
+    for bit in range(16):
+        level = (WRITE_STORED >> bit) & 1
+        edges = []
+        for index, word in enumerate(WRITE_WORDS):
+            if (word >> bit) & 1 != level:
+                edges.append(write_p0(index))
+                level = 1 - level
+        lines += pulse(f"din{bit}", edges, vddh, high=bool((WRITE_STORED >> bit) & 1))
+        lines.append(f"xld_din{bit} din{bit}_h d{bit} vddp 0 level_down")
+        lines.append(f"xwrite_{bit} d{bit} wbl{bit} wblb{bit} vddp 0 write_driver")
+    lines += [f"xld_addr{bit} {'high_h' if address[bit] else 'low_h'} a{bit} vddp 0 level_down" for bit in range(4)]
+    lines += [
+        "xld_rwl_en low_h rwl_en vddp 0 level_down_x4",
+        "xld_wwl_en wwl_en_h wwl_en vddp 0 level_down_x4",
+        "xld_float_en float_en_h float_en vddp 0 level_down_x4",
+        "xdecoder a0 a1 a2 a3 rwl_en wwl_en float_en "
+        + " ".join(f"rwl{k}" for k in range(16)) + " " + " ".join(f"wwl{k}" for k in range(16)) + " "
+        + " ".join(f"flt{k}" for k in range(16)) + " vddp 0 row_decoder",
+        f"xrow_header flt{row} vvdd vdd row_header",
+        "rrbl rbl vdd 100k",
+    ]
+    for bit in range(16):
+        lines.append(f"xcell_{bit} wbl{bit} wblb{bit} wwl{row} rwl{row} rbl vvdd vdd 0 bitcell10t")
+    lines += [
+        f"cwire_wwl wwl{row} 0 {wires['wwl']:.4g}",
+        f"cwire_vvdd vvdd 0 {wires['vvdd']:.4g}",
+        f"cwire_flt flt{row} 0 {wires['flt']:.4g}",
+    ]
+    for bit in range(16):
+        for line in (f"wbl{bit}", f"wblb{bit}"):
+            lines.append(f"cwire_{line} {line} 0 {wires[line]:.4g}")
+            lines.append(f"xothers_{line} {line} 0 0 0 {model} w={15 * width:.4g} l={length:.4g} "
+                         f"ad={15 * area:.4g} as={15 * area:.4g} pd={15 * perimeter:.4g} ps={15 * perimeter:.4g}")
+    for bit in range(16):
+        q = supply if (WRITE_STORED >> bit) & 1 else 0
+        lines.append(f".ic v(xcell_{bit}.q)={q} v(xcell_{bit}.qb)={supply - q}")
+    nodes = ["v(wwl_en_h)", "v(float_en_h)", "v(vdd)", "v(vvdd)"]
+    nodes += [f"v(xcell_{bit}.q)" for bit in range(16)] + [f"v(xcell_{bit}.qb)" for bit in range(16)]
+    lines += [
+        ".options klu",
+        *CONTROL_HEAD,
+        "save " + " ".join(nodes),
+        f"tran 0.5n {write_p0(len(WRITE_WORDS))}n 0 2n",
+        f"wrdata {name}.txt " + " ".join(nodes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# The model keeps its data down to the supply at which one nominal cell has 40 mV of hold SNM left, the bar that
+# the specification sets for the worst mismatch sample at 0.4 V, so that the worst of 256 cells still holds there.
+HOLD_MARGIN = 0.040
+RETENTION_STEP = 0.025
+RETENTION_LOWEST = 0.05
+WRITE_FLOOR_STEP = 0.025
+
+
+def retention_supplies(supply):
+    count = int(round((supply - RETENTION_LOWEST) / RETENTION_STEP))
+    return [round(supply - k * RETENTION_STEP, 6) for k in range(count + 1)]
+
+
+def retention_deck(header, netlist, supplies):
+    """Butterfly of one cell with its lines clamped as in sleep, at each supply in turn."""
+    lines = deck_head("hold butterfly of one cell against the supply", header, netlist) + [
+        f"vsupply supply 0 {supplies[0]}",
+        "rsupply supply vdd 10",
+        "rwbl wbl 0 10k",
+        "rwblb wblb 0 10k",
+        "rwwl wwl 0 10k",
+        "rrwl rwl 0 10k",
+        "rrbl rbl vdd 10k",
+        "xcell wbl wblb wwl rwl rbl vdd vdd 0 bitcell10t",
+        # each storage node is forced in turn through a resistor switched between 1 ohm and open
+        "vforce_q force_q 0 0",
+        "rforce_q force_q xcell.q 1e15",
+        "vforce_qb force_qb 0 0",
+        "rforce_qb force_qb xcell.qb 1e15",
+        *CONTROL_HEAD,
+    ]
+    for index, level in enumerate(supplies):
+        step = level / 100
+        lines += [
+            f"alter vsupply dc = {level}",
+            "alter rforce_q = 1",
+            f"dc vforce_q 0 {level} {step:.6g}",
+            f"wrdata butterfly_q_{index}.txt v(xcell.qb)",
+            "alter rforce_q = 1e15",
+            "alter rforce_qb = 1",
+            f"dc vforce_qb 0 {level} {step:.6g}",
+            f"wrdata butterfly_qb_{index}.txt v(xcell.q)",
+            "alter rforce_qb = 1e15",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_stop_ns(ops):
+    stop = TRANSISTOR_SETTLE_NS
+    for line in pathlib.Path(ops).read_text().splitlines():
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if words[0] in ("read", "write"):
+            stop += TRANSISTOR_ACCESS_NS
+        elif words[0] == "idle" and len(words) == 2 and words[1].isdigit():
+            stop += int(words[1]) * CLOCK_NS
+        else:
+            raise BenchError(f"{ops}: the model's read case takes reads, writes and idle cycles, not {line.strip()}")
+    return stop
+
+
 def transistor_deck(header, netlist, extra):
-    """One write and one read of row 7 through the sequencer, as the whole-macro benches run it."""
+    """The operations of tests/cases/model_read.ops through the sequencer, as the whole-macro benches run them."""
     rig = (ROOT / "benches/macro_rig.inc").read_text()
     macro = (ROOT / "circuits/sram16x16.sp").read_text()
     lines = deck_head("transistor read, whole macro on the extracted array", header, netlist) + [
@@ -315,7 +516,7 @@ def transistor_deck(header, netlist, extra):
         ".options klu bypass=1",
         *CONTROL_HEAD,
         "save vdd rst_n strobe done unknown " + " ".join(f"dout{k} expected{k}" for k in range(16)),
-        f"tran 5n {TRANSISTOR_STOP_NS}n uic",
+        f"tran 5n {transistor_stop_ns(OPS)}n uic",
         "wrdata read.txt vdd rst_n strobe done unknown " + " ".join(f"dout{k} expected{k}" for k in range(16)),
         ".endc",
         ".end",
@@ -364,6 +565,11 @@ def finish_spice(directory, name, process, log, timeout):
     if code != 0:
         raise BenchError(f"{name}.sp: ngspice exit {code}, see {name}.log")
     check_spice_log(text, f"{name}.sp")
+
+
+def with_extra(deck, netlist, extra):
+    """Kit buffer and level-downs that the sign-off netlist does not hold, after it."""
+    return deck.replace(f".include {netlist}", f".include {netlist}\n{extra}", 1)
 
 
 def spice(directory, name, text, timeout):
@@ -434,6 +640,110 @@ def header_figures(directory, supply, vddh):
     }
 
 
+def write_windows(table, stored, words, vddh):
+    """Flip, restore and window checks of each write in the write deck's table.
+
+    The flip is timed from wwl_en to the last falling storage node of a flipping bit within 10% of ground,
+    and the restore from float_en falling to the whole row settled within 10% of its rails with the row
+    supply back above 90% of vdd. A write is in its window when the row flips before float_en falls and
+    settles before wwl_en falls, which is what the model asks of it.
+    """
+    if table.ndim != 2 or table.shape[1] != 37:
+        raise BenchError("the write table needs 37 columns")
+    time, wwl_en, float_en, vdd, vvdd = table[:, :5].T
+    q, qb = table[:, 5:21], table[:, 21:37]
+    half = vddh / 2
+    results = []
+    old = stored
+    for index, new in enumerate(words):
+        start = write_p0(index) * 1e-9
+        end = write_p0(index + 1) * 1e-9 if index + 1 < len(words) else time[-1]
+        wwl_rise = crossing(time, wwl_en, half, True, after=start)
+        wwl_fall = crossing(time, wwl_en, half, False, after=wwl_rise)
+        float_fall = crossing(time, float_en, half, False, after=start)
+        if wwl_fall > end or float_fall > end:
+            raise BenchError(f"write {index}: the enables do not fall within the access")
+        supply = float(np.interp(end, time, vdd))
+        band = 0.1 * supply
+        correct = True
+        flipped = wwl_rise
+        settled = reads.settle_time(time, vvdd, supply, band, start, end)
+        for bit in range(16):
+            value = (new >> bit) & 1
+            q_rail, qb_rail = (supply, 0.0) if value else (0.0, supply)
+            for node, rail in ((q[:, bit], q_rail), (qb[:, bit], qb_rail)):
+                if abs(np.interp(end, time, node) - rail) > band:
+                    correct = False
+                settled = max(settled, reads.settle_time(time, node, rail, band, start, end))
+            if value != (old >> bit) & 1:
+                falling = qb[:, bit] if value else q[:, bit]
+                flipped = max(flipped, reads.settle_time(time, falling, 0.0, band, start, end))
+        results.append({
+            "flip": flipped - wwl_rise,
+            "restore": max(settled - float_fall, 0.0),
+            "correct": correct,
+            "in_window": correct and flipped <= float_fall and settled <= wwl_fall,
+        })
+        old = new
+    return results
+
+
+def write_results(directory, vddh, name="write"):
+    return write_windows(read_table(directory / f"{name}.txt", 37), WRITE_STORED, WRITE_WORDS, vddh)
+
+
+def write_figures(results):
+    for index, result in enumerate(results):
+        if not result["in_window"]:
+            raise BenchError(f"write {index} of the write deck does not complete within its enables")
+    return {
+        "t_flip_ns": max(result["flip"] for result in results) * 1e9,
+        "t_restore_ns": max(result["restore"] for result in results) * 1e9,
+    }
+
+
+def retention_floor(supplies, margins, needed):
+    """Highest supply at which the hold margin falls to needed, interpolated between the supplies around it."""
+    order = np.argsort(supplies)[::-1]
+    supplies = np.asarray(supplies, dtype=float)[order]
+    margins = np.asarray(margins, dtype=float)[order]
+    if margins[0] <= needed:
+        raise BenchError(f"hold margin {margins[0] * 1e3:.1f} mV at {supplies[0]:.3f} V, "
+                         f"below the {needed * 1e3:.0f} mV needed")
+    short = np.flatnonzero(margins <= needed)
+    if len(short) == 0:
+        raise BenchError(f"hold margin still above {needed * 1e3:.0f} mV at {supplies[-1]:.3f} V, "
+                         "the lowest supply swept")
+    k = short[0]
+    share = (margins[k - 1] - needed) / (margins[k - 1] - margins[k])
+    return supplies[k - 1] - share * (supplies[k - 1] - supplies[k])
+
+
+def write_floor(writes_in_window, supply, lowest, step):
+    """Lowest supply, stepping down from the corner's, above the first at which a write misses its window."""
+    passing = supply
+    count = 1
+    while round(supply - count * step, 6) >= lowest:
+        level = round(supply - count * step, 6)
+        if not writes_in_window(level):
+            break
+        passing = level
+        count += 1
+    return passing
+
+
+def retention_figures(directory, supplies):
+    margins = []
+    for index in range(len(supplies)):
+        try:
+            forward = snm.read_curve(directory / f"butterfly_q_{index}.txt")
+            backward = snm.read_curve(directory / f"butterfly_qb_{index}.txt")
+            margins.append(min(snm.lobe_squares(forward, backward)))
+        except ValueError as error:
+            raise BenchError(str(error)) from None
+    return {"retention_min_v": retention_floor(supplies, margins, HOLD_MARGIN)}
+
+
 def model_access(directory, supply, figures):
     parameters = {
         "Supply": supply,
@@ -450,6 +760,10 @@ def model_access(directory, supply, figures):
         "HeaderOhm": figures["header_ohm"],
         "PeripheryCapPf": figures["c_vddp_pf"],
         "HeaderTurnOnNs": figures["t_header_on_ns"],
+        "FlipNs": figures["t_flip_ns"],
+        "RestoreNs": figures["t_restore_ns"],
+        "RetentionMinV": figures["retention_min_v"],
+        "OperateMinV": figures["operate_min_v"],
     }
     command = ["iverilog", "-g2012", "-Wall", "-s", "model_bench", f"-DOPS_FILE=\"{OPS}\"",
                "-o", str(directory / "model_bench.vvp")]
@@ -475,7 +789,28 @@ def transistor_access(directory):
     errors = sum(read.errors for read in result)
     if errors:
         raise BenchError(f"the transistor read gave {errors} bit errors")
-    return max(read.access for read in result) * 1e9
+    return result[-1].access * 1e9
+
+
+def line_wires(netlist_text):
+    """Extracted wire beyond the cells: rbl0 and rwl0 for the path deck, row 7 and every bit line for the write."""
+    array = net_capacitances(netlist_text)
+    cell = net_capacitances(netlist_text, "bitcell10t")
+    row = WRITE_ROW
+    if f"flt{row}" not in array:
+        raise BenchError(f"no extracted capacitor on flt{row} in the array")
+    wires = {
+        "rbl": wire_beyond_cells(array, cell, "rbl0", "rbl"),
+        "rwl": wire_beyond_cells(array, cell, "rwl0", "rwl"),
+        "wwl": wire_beyond_cells(array, cell, f"wwl{row}", "wwl"),
+        "vvdd": wire_beyond_cells(array, cell, f"vvdd{row}", "vvdd"),
+        "flt": array[f"flt{row}"],
+    }
+    # the write deck holds one cell on each bit line
+    for bit in range(16):
+        for line in ("wbl", "wblb"):
+            wires[f"{line}{bit}"] = wire_beyond_cells(array, cell, f"{line}{bit}", line, cells=1)
+    return wires
 
 
 def environment():
@@ -506,21 +841,40 @@ def main():
         # The transistor read runs while the block decks follow one another, so two cores at most.
         macro = start_spice(directory, "transistor_read", transistor_deck(header, netlist, extra))
         try:
-            figures = {
-                "c_rbl_wire_ff": net_capacitance(netlist_text, "rbl0") * 1e15,
-                "c_rwl_wire_ff": net_capacitance(netlist_text, "rwl0") * 1e15,
-            }
+            wires = line_wires(netlist_text)
+            figures = {"c_rbl_wire_ff": wires["rbl"] * 1e15, "c_rwl_wire_ff": wires["rwl"] * 1e15}
+
+            # read
             spice(directory, "rbl", rbl_deck(header, netlist, supply), 300)
             spice(directory, "cell", cell_deck(header, netlist, supply), 120)
             figures.update(rbl_figures(directory, supply))
-            path = path_deck(header, netlist, supply, vddh, figures["c_rbl_wire_ff"] * 1e-15,
-                             figures["c_rwl_wire_ff"] * 1e-15)
-            spice(directory, "path", path.replace(f".include {netlist}", f".include {netlist}\n{extra}"), 300)
+            path = path_deck(header, netlist, supply, vddh, wires["rbl"], wires["rwl"])
+            spice(directory, "path", with_extra(path, netlist, extra), 300)
             figures.update(path_figures(directory, supply, vddh, figures["v_trip"]))
-            header_text = header_deck(header, netlist, supply, vddh)
-            spice(directory, "header", header_text.replace(f".include {netlist}", f".include {netlist}\n{extra}"),
-                  120)
+
+            # periphery supply
+            spice(directory, "header", with_extra(header_deck(header, netlist, supply, vddh), netlist, extra), 120)
             figures.update(header_figures(directory, supply, vddh))
+
+            # retention
+            supplies = retention_supplies(supply)
+            spice(directory, "retention", retention_deck(header, netlist, supplies), 120)
+            figures.update(retention_figures(directory, supplies))
+
+            # write, then the lowest supply at which it still fits the sequencer's enables
+            access = access_junction(netlist_text)
+
+            def write_at(level, name):
+                deck = write_deck(header, netlist, level, vddh, wires, access, name)
+                spice(directory, name, with_extra(deck, netlist, extra), 300)
+                return write_results(directory, vddh, name)
+
+            figures.update(write_figures(write_at(supply, "write")))
+            figures["operate_min_v"] = write_floor(
+                lambda level: all(result["in_window"]
+                                  for result in write_at(level, f"write_{level * 1000:.0f}mv")),
+                supply, figures["retention_min_v"], WRITE_FLOOR_STEP)
+
             figures["t_discharge_ns"] = (figures["c_rbl_ff"] * 1e-15 * (supply - figures["v_trip"])
                                          / (figures["i_read_na"] * 1e-9) * 1e9)
             figures["t_model_access_ns"] = model_access(directory, supply, figures)

@@ -16,6 +16,10 @@ module model_bench #(
     parameter real HeaderOhm      = 2000.0,
     parameter real PeripheryCapPf = 6.0,
     parameter real HeaderTurnOnNs = 100.0,
+    parameter real FlipNs         = 60.0,
+    parameter real RestoreNs      = 20.0,
+    parameter real RetentionMinV  = 0.39,
+    parameter real OperateMinV    = 0.57,
     parameter real StopNs         = 20000.0
 );
 
@@ -44,15 +48,17 @@ module model_bench #(
         .DecodeNs(DecodeNs), .WordLineNs(WordLineNs), .ReleaseNs(ReleaseNs), .RblCapFf(RblCapFf),
         .ReadCurrentNa(ReadCurrentNa), .ReadSupplyV(ReadSupplyV), .ReadDecadeV(ReadDecadeV),
         .SenseTrip(SenseTrip), .SenseNs(SenseNs), .LatchNs(LatchNs), .HeaderOhm(HeaderOhm),
-        .PeripheryCapPf(PeripheryCapPf), .HeaderTurnOnNs(HeaderTurnOnNs)
+        .PeripheryCapPf(PeripheryCapPf), .HeaderTurnOnNs(HeaderTurnOnNs), .FlipNs(FlipNs),
+        .RestoreNs(RestoreNs), .RetentionMinV(RetentionMinV), .OperateMinV(OperateMinV)
     ) dut (
         .addr, .din, .rwl_en, .wwl_en, .float_en, .precharge_b, .latch_en, .sleep, .hold, .vdd, .dout
     );
 
     // Access of each read
     // From the P0 edge, where the driver raises read_strobe, to the last change of dout;
-    // the word must be known and right when the strobe falls.
-    realtime start, last_change, slowest;
+    // the word must be known and right when the strobe falls. The last read is the one
+    // compared with the transistors.
+    realtime start, last_change, access;
     int reads = 0, bit_errors = 0, unknown_seen = 0;
 
     always @(dout) last_change = $realtime;
@@ -70,19 +76,19 @@ module model_bench #(
         for (int bit_index = 0; bit_index < 16; bit_index++)
             if (dout[bit_index] !== expected[bit_index]) bit_errors++;
         if (last_change < start) last_change = start;
-        if (last_change - start > slowest) slowest = last_change - start;
+        access = last_change - start;
     end
 
     always @(posedge clk) if (rst_n && unknown) unknown_seen++;
 
     initial begin
-        slowest = 0.0;
+        access = 0.0;
         wait (done === 1'b1);
         #1;
         $display("reads = %0d", reads);
         $display("bit_errors = %0d", bit_errors);
         $display("unknown_controls = %0d", unknown_seen);
-        $display("t_access_ns = %.3f", slowest);
+        $display("t_access_ns = %.3f", access);
         $finish;
     end
 

@@ -24,7 +24,7 @@ module sram16x16_model #(
 
     // write
     parameter real FlipNs         = 60.0,   // wwl_en with the row floating to the row flipped
-    parameter real RestoreNs      = 20.0,   // float_en low to the row supply back
+    parameter real RestoreNs      = 20.0,   // float_en low to the row settled on its restored supply
 
     // supplies
     parameter real HeaderOhm      = 2000.0, // periphery header on
@@ -61,7 +61,7 @@ module sram16x16_model #(
     realtime     flip_time, restore_time;
 
     // event times
-    realtime     addr_time, din_time, rwl_time, float_time, wake_time;
+    realtime     addr_time, din_time, rwl_time, wwl_time, float_time, wake_time;
 
     event        tick;
 
@@ -148,6 +148,7 @@ module sram16x16_model #(
         addr_time = 0.0;
         din_time = 0.0;
         rwl_time = 0.0;
+        wwl_time = 0.0;
         float_time = 0.0;
         wake_time = 0.0;
     end
@@ -236,6 +237,7 @@ module sram16x16_model #(
     // Write through the floating row supply
     always @(wwl_en) begin
         if (wwl_en === 1'b1) begin
+            wwl_time = $realtime;
             writing = 1'b1;
             flipped = 1'b0;
             write_row = addr;
@@ -288,6 +290,7 @@ module sram16x16_model #(
             flip_at = addr_time + DecodeNs;
             if (din_time > flip_at) flip_at = din_time;
             if (float_time > flip_at) flip_at = float_time;
+            if (wwl_time > flip_at) flip_at = wwl_time;
             flip_at = flip_at + FlipNs;
             if ($realtime >= flip_at) begin
                 memory[write_row] = din;
