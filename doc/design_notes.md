@@ -351,3 +351,32 @@ The handler now waits out the time step and judges the address change only while
 **A fault that the model could not see.** M8 of the read buffer drawn at L = 1 in the schematic cell lowers the read
 current only from 953 to 875 nA at tt, since M7 sets most of it, and the discharge is about 4 ns of a 74 ns access
 there. The planted fault uses a standard-Vt M7 instead (241 nA).
+
+**The compared read moved no low bit.** The model's read case wrote row 7 once and read it, right after reset had
+held every dout low, so the zero bits never left the 10% band and the transistor read was timed by its ones
+(74.32 ns at tt, while the march reads in 83.4 ns). The case now writes and reads the inverse first and compares the
+last read alone, in which every output moves: 81.62 ns for the transistors and 81.48 ns for the model at tt.
+
+**Line wire counted twice.** Once the cell was extracted alone with the wire inside it, the path deck still added the
+whole extracted rbl0 and rwl0 (14.12 and 33.88 fF) to 16 extracted cells that carry 14.30 and 35.36 fF of the same
+lines. The model tt run at commit 0a90920 gave t_decode_ns = 19.74 and t_sense_ns = 16.51, and an access of 83.98 ns.
+The decks now add only the wire beyond the cells (none on rbl0 and rwl0, 14.5 fF on each bit line of the write
+deck, where there is one cell per line): 18.71 and 14.01 ns.
+
+**Retention floor at zero SNM.** The first retention floor was the supply at which the nominal hold SNM reaches
+zero, which is 0.05 V at tt, far below where the worst of 256 cells would hold. The floor is now where the nominal
+SNM falls to the 40 mV that the specification asks of the worst sample at 0.4 V (0.172 V at tt).
+
+**Write deck on a 0.5 ns step.** `tran 0.5n` also caps the internal step at 0.5 ns, and the write deck took 33 s.
+With a 2 ns cap it takes 9 s and the flip times move by less than 0.5 ns (14.66 against 14.83 ns at tt). We keep
+the 2 ns cap, since the operating floor runs the same deck five or six times.
+
+**Write table under the wrong name.** The first model run with the write deck stopped with "write.txt: missing",
+because the loop over the enables reused the name of the output table, and the deck wrote wwl_en.txt. The loop
+variable is now its own, and a test checks the table name and the enable edges in the deck.
+
+**The read buffer fault is no longer caught.** With the cell drawn and extracted alone, the model and the transistor
+read take the same M7. A patched copy with its layout redrawn gave error_pct = 0.99 at tt (104.9 against 105.9 ns),
+and a patched copy on the clean build stopped in the path deck, because the extracted cell no longer matches its
+schematic and its storage nodes lost their names. The fault needs a new form (see the model page, Planted fault).
+
