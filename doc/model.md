@@ -112,7 +112,7 @@ change of dout after the P0 edge of the last read. error_pct is the difference o
 At tt the access is the wait for P1 (62.5 ns), then about 4 ns of discharge and 14 ns of sense. The write deck
 at 0.475 V needs 139 ns for the single-bit flip against the 94 ns from wwl_en to the end of the float, which is why
 the operating floor is 0.5 V there. The run took 4.6 CPU-minutes and 2 min 55 s of wall time, the transistor read
-beside the block decks.
+beside the block decks, on 8 cores that were running other mismatch simulations at the same time.
 
 ## Planted fault
 
