@@ -436,3 +436,24 @@ read take the same M7. A patched copy with its layout redrawn gave error_pct = 0
 and a patched copy on the clean build stopped in the path deck, because the extracted cell no longer matches its
 schematic and its storage nodes lost their names. The fault needs a new form (see the model page, Planted fault).
 
+
+**No circuit slip found for model_agreement.** We looked for a slip that the model's block decks miss and the
+whole-macro read does not, and found none at tt. The decks now take every block of the read from the same netlists
+as the transistor read, so a slip in a shared block moves both sides, and the read waits for P1, so the macro's own
+wiring hardly shows. The model run of the clean tree at tt gave 81.61 ns for the model and 81.70 ns for the
+transistors. We then edited each slip into the transistor read deck of that run and ran it alone:
+
+| slip | transistor access at tt |
+|---|---|
+| precharge_b level-down at the plain strength | 81.87 ns |
+| rwl_en level-down at the plain strength | 81.70 ns |
+| precharge_b of every read column on latch_en, or latch_en on precharge_b | 82.04 ns |
+| vddp decoupling left out | 81.75 ns |
+| rwl driver replaced by the small decoder inverter | 82.02 ns |
+| periphery header with 2 of its 20 fingers, or with 1 | 88.21 ns, 91.23 ns |
+| standard-Vt PMOS in the periphery header or in the rwl driver | vddp or rwl stays near ground, 8 bit errors |
+
+Only the periphery supply moves the read by much, because the read decks run the column, decoder and level-downs
+on vdd while the macro runs them on vddp. With vddp held 40 mV below vdd the read took 94.14 ns (13.3% over the
+model), and at 80 mV below every zero bit was lost. Even one header finger leaves the error at 10.5%, so no single
+slip that we found reaches the 15% of the row, and model_agreement has no planted fault for now.
