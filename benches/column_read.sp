@@ -108,25 +108,25 @@ xzero_14 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 xzero_15 wbl_zero wblb_zero 0 0 rbl_zero vdd vdd 0 bitcell10t
 
 * the other 14 cells of rows 0 and 1, as gate load: 8 fF a cell on rwl (M7 and M10)
-* and 8 fF a cell on wwl (M5 and M6)
+* and 9.8 fF a cell on wwl (M5 and M6, 8 fF at 0.9 um scaled to 1.1 um)
 cload_rwl0 rwl0 0 112f
 cload_rwl1 rwl1 0 112f
-cload_wwl0 wwl0 0 112f
-cload_wwl1 wwl1 0 112f
+cload_wwl0 wwl0 0 137f
+cload_wwl1 wwl1 0 137f
 
 * wire beyond the extracted cells
 * Each cell carries its own share of every line (tools/line_caps.py --cell): 0.89 fF of rbl,
-* 2.21 fF of rwl, 1.76 fF of wwl and 1.06 fF of wbl and wblb. The 16 cells of a column
+* 2.32 fF of rwl, 1.87 fF of wwl and 1.07 fF of wbl and wblb. The 16 cells of a column
 * already make up the array's 14.1 fF of rbl, so rbl keeps only the 10 fF route estimate.
 * Rows 0 and 1 hold 2 cells each here, so they keep the extracted line less 2 cells:
-* rwl0 33.9 - 4.4 = 29.5 fF, rwl1 34.1 - 4.4 = 29.7 fF, wwl0 28.5 - 3.5 = 25.0 fF and
-* wwl1 34.0 - 3.5 = 30.5 fF.
+* rwl0 35.6 - 4.6 = 31.0 fF, rwl1 35.8 - 4.6 = 31.2 fF, wwl0 30.2 - 3.7 = 26.5 fF and
+* wwl1 36.1 - 3.7 = 32.4 fF.
 cwire_rbl_one rbl_one 0 10f
 cwire_rbl_zero rbl_zero 0 10f
-cwire_rwl0 rwl0 0 29.5f
-cwire_wwl0 wwl0 0 25.0f
-cwire_rwl1 rwl1 0 29.7f
-cwire_wwl1 wwl1 0 30.5f
+cwire_rwl0 rwl0 0 31.0f
+cwire_wwl0 wwl0 0 26.5f
+cwire_rwl1 rwl1 0 31.2f
+cwire_wwl1 wwl1 0 32.4f
 
 * rbl to rbl coupling of mirrored neighbour columns, 2.5 fF in the array extraction
 * The lone cell is extracted without a neighbour, so this comes on top of its share. The

@@ -114,49 +114,49 @@ xcell14 wbl14 wblb14 wwl15 rwl15 rbl14 vvdd15 vdd 0 bitcell10t
 xcell15 wbl15 wblb15 wwl15 rwl15 rbl15 vvdd15 vdd 0 bitcell10t
 
 * row 15 wire beyond its sixteen cells
-* The drawn cells carry their own wire (tools/line_caps.py --cell): 1.76 fF of wwl, 2.21 fF
-* of rwl and 2.27 fF of vvdd (1.26 fF of it to vdd) each. Against the extracted array that
-* leaves under 1 fF on wwl and rwl, and 7.1 fF on vvdd, 4.4 fF of it to vdd.
-cwire_vvdd15 vvdd15 0 2.7f
-ccouple_vvdd15 vvdd15 vdd 4.4f
+* The drawn cells carry their own wire (tools/line_caps.py --cell): 1.87 fF of wwl, 2.32 fF
+* of rwl and 2.45 fF of vvdd (1.37 fF of it to vdd) each. Against the extracted array that
+* leaves under 1 fF on wwl and rwl, and 7.2 fF on vvdd, 4.3 fF of it to vdd.
+cwire_vvdd15 vvdd15 0 2.9f
+ccouple_vvdd15 vvdd15 vdd 4.3f
 
-* bit line wire of the other 15 cells of each column: 15.5 fF a line less the 1.06 fF of row 15
-cwire_wbl0 wbl0 0 14.5f
-cwire_wblb0 wblb0 0 14.5f
-cwire_wbl1 wbl1 0 14.5f
-cwire_wblb1 wblb1 0 14.5f
-cwire_wbl2 wbl2 0 14.5f
-cwire_wblb2 wblb2 0 14.5f
-cwire_wbl3 wbl3 0 14.5f
-cwire_wblb3 wblb3 0 14.5f
-cwire_wbl4 wbl4 0 14.5f
-cwire_wblb4 wblb4 0 14.5f
-cwire_wbl5 wbl5 0 14.5f
-cwire_wblb5 wblb5 0 14.5f
-cwire_wbl6 wbl6 0 14.5f
-cwire_wblb6 wblb6 0 14.5f
-cwire_wbl7 wbl7 0 14.5f
-cwire_wblb7 wblb7 0 14.5f
-cwire_wbl8 wbl8 0 14.5f
-cwire_wblb8 wblb8 0 14.5f
-cwire_wbl9 wbl9 0 14.5f
-cwire_wblb9 wblb9 0 14.5f
-cwire_wbl10 wbl10 0 14.5f
-cwire_wblb10 wblb10 0 14.5f
-cwire_wbl11 wbl11 0 14.5f
-cwire_wblb11 wblb11 0 14.5f
-cwire_wbl12 wbl12 0 14.5f
-cwire_wblb12 wblb12 0 14.5f
-cwire_wbl13 wbl13 0 14.5f
-cwire_wblb13 wblb13 0 14.5f
-cwire_wbl14 wbl14 0 14.5f
-cwire_wblb14 wblb14 0 14.5f
-cwire_wbl15 wbl15 0 14.5f
-cwire_wblb15 wblb15 0 14.5f
+* bit line wire of the other 15 cells of each column: 15.7 fF a line less the 1.07 fF of row 15
+cwire_wbl0 wbl0 0 14.6f
+cwire_wblb0 wblb0 0 14.6f
+cwire_wbl1 wbl1 0 14.6f
+cwire_wblb1 wblb1 0 14.6f
+cwire_wbl2 wbl2 0 14.6f
+cwire_wblb2 wblb2 0 14.6f
+cwire_wbl3 wbl3 0 14.6f
+cwire_wblb3 wblb3 0 14.6f
+cwire_wbl4 wbl4 0 14.6f
+cwire_wblb4 wblb4 0 14.6f
+cwire_wbl5 wbl5 0 14.6f
+cwire_wblb5 wblb5 0 14.6f
+cwire_wbl6 wbl6 0 14.6f
+cwire_wblb6 wblb6 0 14.6f
+cwire_wbl7 wbl7 0 14.6f
+cwire_wblb7 wblb7 0 14.6f
+cwire_wbl8 wbl8 0 14.6f
+cwire_wblb8 wblb8 0 14.6f
+cwire_wbl9 wbl9 0 14.6f
+cwire_wblb9 wblb9 0 14.6f
+cwire_wbl10 wbl10 0 14.6f
+cwire_wblb10 wblb10 0 14.6f
+cwire_wbl11 wbl11 0 14.6f
+cwire_wblb11 wblb11 0 14.6f
+cwire_wbl12 wbl12 0 14.6f
+cwire_wblb12 wblb12 0 14.6f
+cwire_wbl13 wbl13 0 14.6f
+cwire_wblb13 wblb13 0 14.6f
+cwire_wbl14 wbl14 0 14.6f
+cwire_wblb14 wblb14 0 14.6f
+cwire_wbl15 wbl15 0 14.6f
+cwire_wblb15 wblb15 0 14.6f
 
 * access devices of the other 15 cells of each column, off, for their junctions
 * One device 15 times the width of M5 stands for them. Keep it in step with the cell.
-.param access_w=0.9 others_w={15*access_w} others_ad={15*0.29*access_w} others_pd={15*(2*access_w+0.58)}
+.param access_w=1.1 others_w={15*access_w} others_ad={15*0.29*access_w} others_pd={15*(2*access_w+0.58)}
 xothers_wbl0 wbl0 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
 xothers_wblb0 wblb0 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
 xothers_wbl1 wbl1 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}

@@ -101,5 +101,6 @@ signoff/sram16x16.toml``.
      - retention (row retention_hot)
    * - CI took 182 CPU-minutes before the layout and its extracted benches were added
      - major
-     - step limits and saved vectors per deck, a digital tile clock, smaller block benches
+     - step limits and saved vectors per deck, looser tolerances and no operating point in the whole-macro decks,
+       smaller block benches (a digital tile clock was tried and reverted, because it voided the cosimulation)
      - the CPU time printed at the end of .ci/run

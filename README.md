@@ -59,9 +59,11 @@ loads of the drawn array. signoff labels a row "on the schematic" whenever any c
 | sequencer bench around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | | logic (Icarus) |
 | sequencer through the OpenROAD flow: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 3.57 ns, 0.19 ns | slow and fast libraries | routed block |
 
-The four planted faults are each caught: the periphery header driven with the wrong polarity (retention_current),
-a standard-Vt M7 in the schematic cell (model_agreement), ready raised one phase early in the sequencer
-(logic_bench) and, in the drawn array, wbl and wblb crossed at the pins of the mirrored columns (lvs).
+Four faults are planted: the periphery header driven with the wrong polarity (retention_current), a standard-Vt
+M7 in the bitcell, drawn too (column_lone_zero), ready raised one phase early in the sequencer (logic_bench) and,
+in the drawn array, wbl and wblb crossed at the pins of the mirrored columns (lvs). The standard-Vt M7 moves the
+model's read current from 953 to 241 nA at tt, but since the model and the transistor read now share the drawn
+cell, the model follows it and model_agreement no longer catches it.
 
 The whole run takes 430 CPU-minutes, far above the 150 we aim for, so a CI machine with 2 cores would need about
 three and a half hours. Most of it is the twenty whole-macro transients on the extracted array. What was tried and
@@ -115,7 +117,8 @@ levels, so a tile on another supply needs level shifters on it.
 The tile talks to the sequencer, not to the macro. A request is taken on the rising clock edge at which req and
 ready are both high, so the tile holds req, we, addr and din until then. A read's data is on dout within 200 ns of
 that edge (by P4 of the access) and stays there until the next read, so the tile can take it when ready rises
-again in P7. For sleep the tile raises sleep_req while no request
+again in P7. dout is not valid from sleep entry until the first read after wake, because the output latch sits on
+the gated periphery supply and hold clamps dout low meanwhile. For sleep the tile raises sleep_req while no request
 is pending, waits for asleep, and only then lowers vdd. It must bring vdd back before it drops sleep_req, and ready
 rises again ten phases later. After reset the macro is asleep, so every reset is followed by a wake. The phase table
 and the handshake are in doc/datasheet.md.

@@ -20,7 +20,7 @@ line falls.
 | latch_en | in | 1.8 V | high makes the output latch transparent |
 | sleep | in | 1.8 V | high turns the periphery supply off |
 | hold | in | 1.8 V | high clamps the word lines, row floats and dout low |
-| dout0 to dout15 | out | vdd | read data, held between reads, low while hold is high |
+| dout0 to dout15 | out | vdd | read data, held between reads, low while hold is high, not valid from sleep entry until the first read after wake |
 
 The inputs come from the tile's always-on 1.8 V domain through level-down buffers on the array supply. sleep and
 hold have their own level-downs on vdd, which stay powered while the periphery supply vddp is off.
@@ -53,7 +53,8 @@ and latches it, and dout equals the bit that was written.
 
 The waveforms below show one read and one write as the macro sees them, each phase one period of the 62.5 ns tile
 clock starting on its rising edge. The address and the data are registered on the edge of P0 and held through P7.
-dout changes during a read's P1 to P3 and holds its word from P4 until the next read.
+dout changes during a read's P1 to P3 and holds its word from P4 until the next read. Sleep loses the word,
+because the output latch is on vddp, so dout is not valid from sleep entry until the first read after wake.
 
 ```
 read        P0      P1      P2      P3      P4      P5      P6      P7

@@ -89,6 +89,64 @@ also lowers the cell's leakage.
 Pull-ups at L = 1.5 reach 21 mV but push the whole-row write at ss_cold to 236 ns, so we keep L = 1 for the
 binding write row.
 
+**The cell's own wire in the write.** The single-cell benches carried no storage-node wire, while the drawn cell has
+2.1 fF on q and 3.8 fF on qb. The array script now also writes bitcell10t alone, and hold_snm, write_far and
+column_read simulate that extraction, with only the wire beyond their cells written in the bench
+(tools/line_caps.py --cell). On the first-cut sizes the extracted cell wrote row 15 at ss_cold in 226.0 to 244.1 ns
+over 30 samples, mean 234.8 ns and sigma 4.6 ns, so mean plus 4 sigma was 253.1 ns (`signoff sim` write_far at
+ss_cold, commit 0a90920). The lone cell first failed Magic's tap and well rules, because its n-tap sits on the top
+edge, half outside its own n-well. The well now reaches 0.33 um past that edge, which in the array lies inside the
+mirrored neighbour's well.
+
+**Ending the float at P2 does not work.** The whole-row write at ss_cold is set by the restore, so we moved float_en
+to the rising edge, high in P0 and P1, which starts the restore 31 ns earlier. With 1.0 um access devices the
+slowest ss_cold write fell to 214.8 ns, but 3 of 30 single-bit writes at fs_cold never flipped. The droop that
+carries a lone flip is about 1 mV/ns, because every high node of the other 15 cells follows vvdd down through its
+pull-up, and those nodes, not the 43 fF of vvdd wire, are the load (halving the vvdd wire changed nothing). The
+flip needs about 90 ns after wwl rises and P2 leaves 60 ns. Wider access devices close the gap but the float then
+stops mattering: at 1.1 um every sample writes, and the typical single-bit write with float_en held low takes
+144 ns against 135 ns with the float (write_needs_float 1.07). With the final core the cliff lies between 1.1 um
+(never writes held) and 1.15 um, where one sample of 30 still failed under the float. Access devices scaled to the
+same W/L at L = 0.75 and 1 um, which cut their mismatch, failed the same three samples, so the pull-up side sets
+that tail. The float stays from mid P0 to mid P2. These sweeps reran the decks that `signoff sim` had written, with
+the same seeds and start-up file.
+
+**Restore levers.** With the float at mid P2 the rise of the new high node after the restore sets the write at
+ss_cold, and its speed is set by the pull-up. On the decks of the ss_cold run, a 24 um row header saved 2 ns, a
+1.2 um access device 2 ns, M8 at 0.7 um 4 ns, and a 1 um pull-up 14 ns. A stronger pull-up alone costs hold SNM at
+fs and 70 C, so the pull-downs and access devices were widened with it: pull-downs 2.4/0.5, pull-ups 1/1 and access
+devices 1.1/0.5 keep the ratios of the first cut. M8 at 1.5 um took another 2 to 6 ns off the write but added
+20 ns to the slowest column read at ss_cold (173.4 ns), so M8 and M10 stay at 2 um.
+
+**Hold SNM at fs and 70 C.** At fs the butterfly's trip point sits near 0.34 V of 0.4 V, so the pull-downs are the
+weak side there, while sf keeps more than 100 mV. With the first-cut pull-ups, mean minus 3 sigma at fs and 70 C
+(100 samples, schematic) is 44.8 mV at 2/0.5 pull-downs, 48.7 mV at 2.3/0.5, 51.0 mV at 2.5/0.5 and 55.9 mV at
+3/0.5, and sigma hardly moves (4.4 to 4.1 mV). But each wider pull-down loads the restore. With the 1 um pull-ups,
+the extracted cell gave:
+
+| pull-downs | hold SNM, fs 70 C | slowest write, ss_cold | mean plus 4 sigma |
+|---|---|---|---|
+| 2.4/0.5 | 46.7 mV | 242.0 ns | 245.2 ns |
+| 2.5/0.5 | 48.5 mV | 250.3 ns | 253.9 ns |
+| 2.6/0.5 | 49.2 mV | 246.3 ns, and one fs_cold sample that never writes | 250.4 ns |
+
+A stronger core (pull-ups 1.1/1, pull-downs 2.9/0.5, access 1.2/0.5) gave 53.3 mV but 257.7 ns, because the wider cell
+adds wire and junction as well. So we keep 2.4/0.5, which misses the 48 mV we aimed at by 1.3 mV and keeps the
+write inside its limit. Each run is `signoff sim` on the extracted cell with 30 write and 100 hold samples.
+
+**Stretch row at 0.3 V, three attempts.** The row needs mean minus 3 sigma of 20 mV at sf_hot and fs_cold, at 0 and
+70 C. The first-cut cell gives -5.5 mV at fs and 70 C. Each attempt below is 100 samples at each case on the
+schematic, with the slowest ss_cold write of the drawn cell:
+
+| attempt | pull-downs | pull-ups | fs, 70 C, 0.3 V | slowest write at ss_cold |
+|---|---|---|---|---|
+| 1 | 4/0.5 | 0.84/1 | 10.6 mV | not run, 3/0.5 already takes 273.9 ns |
+| 2 | 4/0.5 | 0.5/1 | 17.2 mV | no write within 500 ns |
+| 3 | 3/0.5 | 0.84/2 | 33.8 mV | 395.9 ns |
+
+Only the long pull-ups reach 20 mV, and they leave the write far past 250 ns. The final cell gives -4.1 mV, so the
+stretch row stays missed while the pull-ups stay at L = 1.
+
 ## Read column
 
 **Low-Vt keeper held rbl.** A 0.42/1 low-Vt keeper won against the read cell (rbl stuck at 0.593 V at tt). Leakage of

@@ -82,7 +82,7 @@ the mirrored column next to it, and wwl of rows 0 and 15 is lighter because it h
 
 `signoff run signoff/sram_array.toml --only drc,lvs,pex` finds no DRC error in the kit's KLayout deck or in Magic's
 full rules, matches all 2,576 devices, and extracts the capacitance (parasitics "c"). The row array_checkerboard of
-the locked limits needs the bench array_rows and stays pending until that bench exists. The planted fault
+the locked limits runs the bench array_rows on the extracted array with the periphery as schematic. The planted fault
 tests/faults/mirrored_bitline_pins.patch swaps the wbl and wblb pins of the mirrored columns, and LVS catches it.
 
 Both figures are drawn by `make layout-plots` (tools/plot_layout.py in KLayout) from the GDS that `make layout`
