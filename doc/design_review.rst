@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second
-set of cases came from a later reading of both. Each case below held for the plan as first written. The fix is in
-the design, and the last column names the bench or test that covers it. Benches are run by ``signoff run
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second set of
+cases came from a later reading of both, and a third from a review of the corners and the drawn array, simulated
+on the cells of that time. Each case below held for the design as it then stood. The fix is in the design, and the
+last column names the bench or test that covers it. Benches are run by ``signoff run
 signoff/sram16x16.toml``.
 
 .. list-table::
@@ -104,3 +105,55 @@ signoff/sram16x16.toml``.
      - step limits and saved vectors per deck, looser tolerances and no operating point in the whole-macro decks,
        smaller block benches (a digital tile clock was tried and reverted, because it voided the cosimulation)
      - the CPU time printed at the end of .ci/run
+   * - write_far left out the drawn cell's storage-node wire (2.1 fF on q, 3.8 fF on qb); with it, 30 samples at
+       ss_cold wrote in up to 255.7 ns
+     - critical
+     - the drawn cell is written alone and simulated extracted in every single-cell bench, with only the wire
+       beyond it in the bench; the core was widened at its ratios (pull-downs 2.4/0.5, pull-ups 1/1, access
+       1.1/0.5), which speeds the restore. Ending the float at P2 failed single-bit writes at fs_cold and was
+       dropped. The 225 ns aim is missed (242.0 ns worst), mean plus 4 sigma is 245.2 ns
+     - write_far (30 samples at every corner) and cell_write_far in the bitcell10t configuration; write_float
+       (row write_needs_float)
+   * - Hold SNM at 0.4 V is worst at fs and 70 C, a case outside the five corners, with a 4.8 mV margin
+     - major
+     - hold_snm runs at 0 and 70 C at every corner; the wider core gives 46.7 mV at fs and 70 C. Wider pull-downs
+       reach 48 mV only by pushing the write past 250 ns, so the 48 mV aim is missed by 1.3 mV. The 0.3 V stretch
+       row stays missed after three recorded attempts
+     - hold_snm (rows hold_snm_0v4 and hold_snm_0v3, 100 samples at each case)
+   * - The sense inverter's comment put its trip point 120 mV below vddp; column_read had no rbl-to-rbl coupling;
+       a sample whose latch started in the state the read ends in was timed as -151.8 ns
+     - minor
+     - DC trip points in the comment and in the model; 2.5 fF between the two bit lines; latches start opposite
+       and a bit already in its final band at P0 fails the sample. The negative time came from a real fault: at fs
+       and 70 C the latch lost a held zero in 10 of 300 samples, mended by a 1 um forward NMOS
+     - column_read (rows column_read_slowest and column_read_slowest_fs_70c, 20 samples)
+   * - The model was compared on a read in which bits already low do not move
+     - minor
+     - the model's read case writes and reads the inverse word first, and its write and retention parameters come
+       from block simulations in the same bench
+     - model (row model_agreement)
+   * - dout is not held across sleep, since its latch is on vddp, while the integration notes said it was
+     - minor
+     - the integration notes and the datasheet say that dout is not valid from sleep entry until the first read
+       after wake
+     - sleep (every row read after wake)
+   * - This table claimed a digital tile clock as a cost fix, though it had been reverted, and CI cost was quoted
+       from a loaded machine
+     - minor
+     - the row now says what is in the code, and the design notes give each bench's cost with the machine's load
+     - the CPU time printed at the end of .ci/run
+   * - The write word line cannot move earlier, because the decode settles in 34.5 ns and a wwl raised at mid P0
+       could glitch the previous row
+     - note
+     - wwl_en stays at P1 to P4; write time was sought on the restore side
+     - control_smoke (row float_before_wwl), write_far
+   * - The lone cell failed Magic's well rules, because its n-tap on the top edge lay half outside its own n-well
+     - minor
+     - the well reaches 0.33 um past the top edge, inside the mirrored neighbour's well in the array
+     - drc of the bitcell10t and sram_array configurations
+   * - The planted standard-Vt M7 stopped failing model_agreement once the model and the transistor read shared
+       the drawn cell, because the model now follows the slower read
+     - minor
+     - the fault is drawn too (make layout) and caught by the lone-zero read at ss_cold; it still moves the
+       model's read current from 953 to 241 nA
+     - the faults check (spec:column_lone_zero)

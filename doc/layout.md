@@ -2,8 +2,8 @@
 
 The array, sram_array, holds 256 bitcell10t cells in 16 rows and 16 columns, with one row_header at the start of
 each row. One Magic Tcl script, layout/sram_array.tcl, draws it from the kit's device generators and wires it in
-li1, met1 and met2. `make layout` runs the script in batch and writes build/layout/sram_array.gds, which is never
-committed. The script reads the kind, width and length of every device from circuits/bitcell10t.sp and
+li1, met1 and met2. `make layout` runs the script in batch and writes build/layout/sram_array.gds and, after it,
+build/layout/bitcell10t.gds, the same cell alone with its ports labelled, neither of which is ever committed. The script reads the kind, width and length of every device from circuits/bitcell10t.sp and
 circuits/row_header.sp, so a resized device needs no edit of the layout. It stops with a message if the two devices
 of a core pair differ, because both are drawn from one shape.
 
@@ -11,13 +11,12 @@ of a core pair differ, because both are drawn from one shape.
 
 ## Bitcell
 
-The cell is 9.16 um wide and 4.52 um tall. Every transistor lies with its gate along the row, so that current flows
+The cell is 9.96 um wide and 4.52 um tall. Every transistor lies with its gate along the row, so that current flows
 up the column. From the bottom up the cell holds the access devices, then the pull-downs, then the pull-ups in the
 n-well along the top edge. The core is drawn in two halves, M5, M1 and M3 on the left for q and M6, M2 and M4 on the
-right for qb. The right half is the left half shifted by 3.36 um, so each pair has the same orientation, the same
+right for qb. The right half is the left half shifted by 3.76 um, so each pair has the same orientation, the same
 shapes and the same neighbours above and below. The halves differ only beyond the end caps of the gates, where the
-next poly in line lies 0.29 um away for M5 against 1.85 um for M6, 0.79 um for M1 against 0.21 um for M2 (the gate
-contact of M8), and 1.9 um for M3 against 1.3 um for M4. The read buffer takes the right end, with M7, M8 and M10
+next poly in line lies at different distances (for M2 it is the gate contact of M8, 0.21 um away). The read buffer takes the right end, with M7, M8 and M10
 stacked and M9 in the well. M8 and M10 share the n10 diffusion while they are equally wide.
 
 The cell is mirrored about each of its edges, and each edge carries contacts that the neighbour shares.
@@ -25,7 +24,7 @@ The cell is mirrored about each of its edges, and each edge carries contacts tha
 | edge | shared with | contents |
 |---|---|---|
 | bottom | the cell below | drain contacts of M5, M6 and M7 on wbl, wblb and rbl |
-| top | the cell above | n-well, n-tap and the vdd line |
+| top | the cell above | n-well, n-tap and the vdd line; the well reaches 0.33 um past the edge to enclose the n-tap |
 | left | the cell to the left | gate contact of M5 with its wwl via, a p-tap with its vss via |
 | right | the cell to the right | gate contacts of M7 and M10 with the rwl via |
 
@@ -39,15 +38,15 @@ right half starts.
 | met2 | along the row | wwl, rwl, vss, vvdd, vdd, and qb back to the gates of M1 and M3 |
 
 q reaches the gates of M2 and M4 in li1, while qb has to cross the left half in met2. That is why qb carries more
-wire than q (3.8 against 2.1 fF).
+wire than q (4.3 against 2.4 fF).
 
 ## Row header and array
 
 Each row_header is one PMOS, 16/0.35 um now, in its row's half of the n-well band at the left end of the row. Its gate
 contact, flt, is at the far left. Two met1 straps between the headers and column 0 join every vss line and every vdd
 line. Even rows and columns are placed as drawn and odd ones mirrored, so row r has its bit line edge at the bottom
-when r is even. The array with headers and straps is 166.8 by 72.9 um (12,164 um2), and the bounding box of the cell
-instances is 147.1 by 72.9 um (make layout, with 0.9 um access devices).
+when r is even. The array with headers and straps is 179.6 by 72.9 um (13,097 um2), and the cells take 159.4 by
+72.3 um at their 9.96 by 4.52 um pitch (make layout at commit 5e522a9).
 
 | ports | layer | pin |
 |---|---|---|
@@ -61,22 +60,24 @@ instances is 147.1 by 72.9 um (make layout, with 0.9 um access devices).
 ## Extracted wiring
 
 The table gives the capacitance that Magic extracts on each line, coupling to every other net included, from
-`signoff extract signoff/sram_array.toml sram_array` summed by `python3 tools/line_caps.py`. Device junctions and
-gates are not in it. The estimates are those that the benches put on the schematic.
+`signoff extract signoff/sram_array.toml sram_array` summed by `python3 tools/line_caps.py --cell
+build/extracted/bitcell10t.spice`, at commit 5e522a9. Device junctions and gates are not in it. The single-cell
+benches simulate the extracted cell, which carries its own share of each line, and put only the rest of the line
+in the bench.
 
-| line | extracted | estimate in the benches |
-|---|---|---|
-| rbl | 14.1 fF | 16 fF (1 fF a cell) plus 10 fF of route to the column |
-| wbl, wblb | 16.9 fF | 16 fF (1 fF a cell) |
-| rwl | 32.7 to 32.9 fF | 22.4 fF |
-| wwl | 29.3 to 34.6 fF | 22.4 fF |
-| vvdd | 39.5 fF | 22.4 fF |
-| flt | 0.5 fF, header gate aside | 4 fF |
+| line | whole line | one cell's share | first estimate |
+|---|---|---|---|
+| rbl | 14.1 fF | 0.89 fF | 16 fF (1 fF a cell) plus 10 fF of route to the column |
+| wbl, wblb | 15.7 fF | 1.07 fF | 16 fF (1 fF a cell) |
+| rwl | 35.6 to 35.8 fF | 2.32 fF | 22.4 fF |
+| wwl | 30.2 to 36.1 fF | 1.87 fF | 22.4 fF |
+| vvdd | 46.4 fF | 2.45 fF | 22.4 fF |
+| flt | 1.2 fF, header gate aside | | 4 fF |
 
-The word lines and vvdd are heavier than estimated, because each is a met2 line of about 150 um with a via stack in
-every cell. The largest couplings are wwl to the wwl of the mirrored row next to it (11.3 fF), wwl to rwl of the same
-row (9.0 fF) and vvdd to vdd (21.9 fF, which helps vvdd hold up while a row writes). rbl couples 2.5 fF to the rbl of
-the mirrored column next to it, and wwl of rows 0 and 15 is lighter because it has no such neighbour.
+The word lines and vvdd are heavier than first estimated, because each is a met2 line of about 160 um with a via
+stack in every cell. vvdd couples 26.3 fF to the vdd line beside it, and rbl 2.5 fF to the rbl of the mirrored
+column next to it. wwl of rows 0 and 15 is lighter because it has no mirrored row beside it. Inside each cell q
+carries 2.4 fF of wire and qb 4.3 fF, since qb crosses the left half in met2.
 
 ## Checks
 
@@ -84,6 +85,12 @@ the mirrored column next to it, and wwl of rows 0 and 15 is lighter because it h
 full rules, matches all 2,576 devices, and extracts the capacitance (parasitics "c"). The row array_checkerboard of
 the locked limits runs the bench array_rows on the extracted array with the periphery as schematic. The planted fault
 tests/faults/mirrored_bitline_pins.patch swaps the wbl and wblb pins of the mirrored columns, and LVS catches it.
+
+`signoff run signoff/bitcell10t.toml` checks the lone cell the same way (both DRC decks clean, LVS matched) and
+holds its locked row cell_write_far, the write of row 15 with sixteen extracted cells behind the schematic
+periphery. In the CI run of commit 5e522a9 it wrote in 217.9 ns at ss_cold without mismatch, against 250 ns.
+signoff/sram16x16.toml gives the cell the same layout, so hold_snm, write_far, write_float and column_read simulate
+it extracted. The array extraction stays flat, so the array's benches are not affected by the lone cell.
 
 Both figures are drawn by `make layout-plots` (tools/plot_layout.py in KLayout) from the GDS that `make layout`
 writes. The array figure leaves out li1, met2 and the labels, to keep the tiling readable.
