@@ -16,10 +16,10 @@ from sram_meas import wrdata  # noqa: E402
 def butterfly(runs, out):
     figure, axes = plt.subplots(figsize=(4.2, 4.2), dpi=100)
     for corner, colour in (("tt", "tab:blue"), ("fs_cold", "tab:red")):
-        folder = runs / "hold_snm" / f"{corner}_vdd_0.4_sample_1"
+        folder = runs / "hold_snm" / f"{corner}_temp_70_vdd_0.4_sample_1"
         forward = np.loadtxt(folder / "butterfly_q.txt", skiprows=1)
         backward = np.loadtxt(folder / "butterfly_qb.txt", skiprows=1)
-        axes.plot(forward[:, 0], forward[:, 1], color=colour, label=f"{corner}, sample 1")
+        axes.plot(forward[:, 0], forward[:, 1], color=colour, label=f"{corner}, 70 C, sample 1")
         axes.plot(backward[:, 1], backward[:, 0], color=colour)
     axes.set_xlabel("q (V)")
     axes.set_ylabel("qb (V)")

@@ -32,32 +32,38 @@ doc/design_review.rst and the failures met while sizing it in doc/design_notes.m
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit a14be64 on 2026-12-23, on
-this machine (8 cores): both configurations ended SIGNOFF PASS, in 68 minutes and 430 CPU-minutes. The array is
-drawn and extracted (doc/layout.md). function, march, sleep, retention and array_rows simulate the extracted array
-with the periphery as schematic, while hold_snm, write_far and column_read use single schematic cells with the line
-loads of the drawn array. signoff labels a row "on the schematic" whenever any cell of its bench is schematic.
+The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit 5e522a9 on 2026-12-23, on
+this machine (8 cores, nothing else running): all three configurations ended SIGNOFF PASS, in 36 minutes and 251.7
+CPU-minutes. The array is drawn and extracted (doc/layout.md). function, march, sleep, retention and array_rows
+simulate the extracted array with the periphery as schematic. hold_snm, write_far, write_float and column_read
+simulate the drawn bitcell, extracted alone, with the rest of each line's wire in the bench. signoff labels a row
+"on the schematic" whenever any cell of its bench is schematic.
 
-| row | limit | worst figure | worst corner | source |
+| row | limit | worst figure | worst case | source |
 |---|---|---|---|---|
-| function, every row written and read back | 0 bits | 0 bits | all five | extracted array |
-| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five | extracted array |
-| read access time, slowest read of the march | 200 ns | 124.8 ns | ss_cold | extracted array |
-| array_checkerboard, rows 0 and 15 of the drawn array | 0 bits | 0 bits (124.6 ns access) | all five | extracted array |
-| DRC (KLayout and Magic), LVS, extraction of sram_array | clean, match | clean, match | | layout |
-| hold SNM at 0.4 V, mean minus 3 sigma of 100 samples | at least 40 mV | 59.6 mV | fs_cold | schematic cell |
-| hold SNM at 0.3 V (stretch) | at least 20 mV | 7.3 mV, missed | fs_cold | schematic cell |
-| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 234.3 ns | ss_cold | schematic cells |
-| pattern held 10 us asleep at 0.4 V, then read | 0 bits | 0 bits | all five | extracted array |
-| sleep release to the first correct read | 1500 ns | 791.2 ns | fs_cold | extracted array |
-| retention current at 0.4 V, 27 C | 50 nA | 5.2 nA | tt | extracted array |
-| retention current at 0.4 V, 70 C (no limit) | | 71.5 nA at tt, 539.3 nA at ff_hot | | extracted array |
-| slowest column read of 20 mismatch samples | 200 ns | 144.8 ns | ss_cold | schematic cells |
-| single-bit write at fs_cold without the row float, over the write with it | at least 1.5 | 2.99 | fs_cold | schematic cells |
-| dout while hold is high during the wake | 60 mV | 5.9 mV | fs_cold | schematic |
-| model against transistors on read access at 0.6 V | 15% | 9.6% (81.5 against 74.3 ns) | tt | model and extracted array |
+| function, every row written and read back | 0 bits | 0 bits | all five corners | extracted array |
+| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five corners | extracted array |
+| read access time, slowest read of the march | 200 ns | 124.6 ns | ss_cold, 0 C | extracted array |
+| array_checkerboard, rows 0 and 15 of the drawn array | 0 bits | 0 bits | all five corners | extracted array |
+| DRC (KLayout and Magic), LVS, extraction of sram_array and of bitcell10t alone | clean, match | clean, match | | layout |
+| hold SNM at 0.4 V, mean minus 3 sigma of 100 samples | at least 40 mV | 46.7 mV | fs_cold at 70 C | extracted cell |
+| hold SNM at 0.3 V (stretch) | at least 20 mV | -4.1 mV, missed | fs_cold at 70 C | extracted cell |
+| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 242.0 ns (mean 229.5, sigma 3.9 ns) | ss_cold, 0 C | extracted cells |
+| cell_write_far, sixteen extracted cells, no mismatch | 250 ns | 217.9 ns | ss_cold, 0 C | extracted cells |
+| pattern held 10 us asleep at 0.4 V, then read | 0 bits | 0 bits | all five corners | extracted array |
+| sleep release to the first correct read | 1500 ns | 810.4 ns | ss_cold, 0 C | extracted array |
+| retention current at 0.4 V, 27 C | 50 nA | 6.1 nA | tt | extracted array |
+| retention current at 0.4 V, 70 C (no limit) | | 84.4 nA at tt, 591.4 nA at ff_hot | 70 C | extracted array |
+| slowest column read of 20 mismatch samples | 200 ns | 157.3 ns | ss_cold, 0 C | extracted cells |
+| slowest column read at fs and 70 C, 20 samples | 200 ns | 88.6 ns | fs_cold at 70 C | extracted cells |
+| single-bit write at fs_cold without the row float, over the write with it | at least 1.5 | 2.99 | fs_cold, 0 C | extracted cells |
+| dout while hold is high during the wake | 60 mV | 5.9 mV | fs_cold, 0 C | schematic |
+| model against transistors on read access at 0.6 V | 15% | 0.12% (81.6 against 81.7 ns) | tt | model and extracted array |
 | sequencer bench around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | | logic (Icarus) |
 | sequencer through the OpenROAD flow: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 3.57 ns, 0.19 ns | slow and fast libraries | routed block |
+
+The write misses the 225 ns that we aimed at for its worst sample, and hold SNM misses the 48 mV aimed at by
+1.3 mV. Both stay inside their limits, and the trade between them is in doc/design_notes.md under Bitcell.
 
 Four faults are planted: the periphery header driven with the wrong polarity (retention_current), a standard-Vt
 M7 in the bitcell, drawn too (column_lone_zero), ready raised one phase early in the sequencer (logic_bench) and,
@@ -65,8 +71,8 @@ in the drawn array, wbl and wblb crossed at the pins of the mirrored columns (lv
 model's read current from 953 to 241 nA at tt, but since the model and the transistor read now share the drawn
 cell, the model follows it and model_agreement no longer catches it.
 
-The whole run takes 430 CPU-minutes, far above the 150 we aim for, so a CI machine with 2 cores would need about
-three and a half hours. Most of it is the twenty whole-macro transients on the extracted array. What was tried and
+The whole run takes 251.7 CPU-minutes, above the 150 we aim for, so a CI machine with 2 cores would need about two
+hours. Most of it is the twenty whole-macro transients on the extracted array. What was tried and
 measured is in doc/design_notes.md under Benches, and the item stays open in signoff/pending. The range crossings
 (`make crossings`) and the extracted line loads against the first estimates are in the same notes.
 
@@ -105,7 +111,7 @@ make function
 
 It builds what the bench needs, extracts the drawn array, and simulates the whole macro with its sequencer at the
 typical corner: every row written with its own word and read back. It prints the bit errors and the slowest read
-access, and takes about 20 minutes on one core (33 minutes in the CI run above, with the machine full).
+access, and takes about 18 minutes on one core (17.5 minutes at tt in the CI run above, with the machine full).
 
 ## Integrating the macro
 

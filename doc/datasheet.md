@@ -89,32 +89,33 @@ ready       ‾‾‾‾‾‾‾‾____________________________________________
 Read access time is measured from the clock edge of P0 to the time when every dout bit is within 10% of vdd of its
 final value. Wake time is measured from the fall of sleep to the first read whose every bit is correct.
 
-The figures below come from one `bash .ci/run` in a clean clone of commit a14be64 (2026-12-23), in which both
-configurations ended SIGNOFF PASS. Extracted means the drawn array, extracted, with the periphery as schematic.
-Schematic means single cells with the line loads of the drawn array.
+The figures below come from one `bash .ci/run` in a clean clone of commit 5e522a9 (2026-12-23), in which all three
+configurations ended SIGNOFF PASS. Extracted array means the drawn array, extracted, with the periphery as
+schematic. Extracted cells means the drawn bitcell extracted alone, with the rest of each line's wire in the bench
+and the periphery as schematic.
 
-| figure | limit | worst | corner | source |
+| figure | limit | worst | case | source |
 |---|---|---|---|---|
-| bit errors, every row written and read back | 0 | 0 | all five | extracted |
-| bit errors, checkerboard and inverse on rows 0, 7, 8 and 15 at 2 MHz | 0 | 0 | all five | extracted |
-| read access at 0.6 V | 200 ns | 124.8 ns (tt 83.4, ff_hot 72.1, sf_hot 79.1, fs_cold 106.2 ns) | ss_cold | extracted |
-| slowest of 20 mismatch samples, column read from the P0 edge | 200 ns | 144.8 ns | ss_cold | schematic |
-| write of both values on row 15, 30 mismatch samples | 250 ns | 234.3 ns | ss_cold | schematic |
-| hold SNM at 0.4 V, mean minus 3 sigma of 100 samples | 40 mV | 59.6 mV | fs_cold | schematic |
-| hold SNM at 0.3 V, mean minus 3 sigma (stretch) | 20 mV | 7.3 mV, missed | fs_cold | schematic |
-| bit errors after 10 us asleep at 0.4 V | 0 | 0 | all five | extracted |
-| sleep release to the first correct read | 1500 ns | 791.2 ns | fs_cold | extracted |
-| vddp back within 10% of vdd after sleep release | 625 ns | 211.1 ns | ss_cold | schematic |
-| retention current at 0.4 V and 27 C | 50 nA | 5.2 nA | tt | extracted |
+| bit errors, every row written and read back | 0 | 0 | all five corners | extracted array |
+| bit errors, checkerboard and inverse on rows 0, 7, 8 and 15 at 2 MHz | 0 | 0 | all five corners | extracted array |
+| read access at 0.6 V | 200 ns | 124.6 ns (tt 85.3, ff_hot 71.9, sf_hot 80.0, fs_cold 103.8 ns) | ss_cold | extracted array |
+| slowest of 20 mismatch samples, column read from the P0 edge | 200 ns | 157.3 ns | ss_cold | extracted cells |
+| write of both values on row 15, 30 mismatch samples | 250 ns | 242.0 ns (tt 178.2, ff_hot 166.8, sf_hot 186.0, fs_cold 176.3 ns) | ss_cold | extracted cells |
+| hold SNM at 0.4 V, mean minus 3 sigma of 100 samples | 40 mV | 46.7 mV (fs_cold at 0 C 62.4, sf_hot at 0 C 106.4 mV) | fs_cold at 70 C | extracted cell |
+| hold SNM at 0.3 V, mean minus 3 sigma (stretch) | 20 mV | -4.1 mV, missed (fs_cold at 0 C 10.2 mV) | fs_cold at 70 C | extracted cell |
+| bit errors after 10 us asleep at 0.4 V | 0 | 0 | all five corners | extracted array |
+| sleep release to the first correct read | 1500 ns | 810.4 ns | ss_cold | extracted array |
+| vddp back within 10% of vdd after sleep release | 625 ns | 211.2 ns | ss_cold | schematic |
+| retention current at 0.4 V and 27 C | 50 nA | 6.1 nA | tt | extracted array |
 | dout while hold is high in the wake | 60 mV | 5.9 mV | fs_cold | schematic |
-| model read access against the transistors at 0.6 V | 15% | 9.6% (81.5 against 74.3 ns) | tt | model and extracted |
+| model read access against the transistors at 0.6 V | 15% | 0.12% (81.6 against 81.7 ns) | tt | model and extracted array |
 
 ### Read access against supply and corner
 
 The whole-macro march gives the read access at 0.6 V on the extracted array (table above). Across the supply range
 we take the single column instead, through the real level-downs, predecoders and row drivers from the P0 edge, with
 the schematic cells and the line loads of the drawn array, without mismatch (`signoff sim signoff/sram16x16.toml
-column_read --samples 0 --at vdd=0.6,0.65,0.7,0.75` at each corner, commit 6979f20). Each figure is the slower of a
+column_read --samples 0 --at vdd=0.6,0.65,0.7,0.75` at each corner, commit 6979f20, with the first-cut cell). Each figure is the slower of a
 lone one and a lone zero read against the 15 other cells of the column.
 
 | vdd | tt | ss_cold | ff_hot |
@@ -130,28 +131,28 @@ Above 0.65 V the access is set by the latch path (latch_en at P1 plus about 10 n
 
 The whole macro asleep at 0.4 V, with the checkerboard in the extracted array, the periphery header off and hold
 high, averaged over the last 2 us of a 20 us transient (`signoff sim signoff/sram16x16.toml retention --corner tt
---at temp=0,27,70`, commit a14be64, typical models):
+--at temp=0,27,70`, commit a14be64, typical models, with the first-cut cell):
 
 | temperature | 0 C | 27 C | 70 C |
 |---|---|---|---|
 | retention current | 1.18 nA | 5.52 nA | 74.2 nA |
 
 The specification's limit of 50 nA applies at 27 C.
-The same CI run gives 71.5 nA at tt and 539.3 nA at ff_hot (0.4 V, 70 C).
+The CI run of commit 5e522a9, after the core was widened, gives 84.4 nA at tt and 591.4 nA at ff_hot (0.4 V, 70 C).
 
 ### Lowest write supply
 
 At tt a row is written within the 250 ns half period down to 0.475 V, with the row float or with float_en held
 low, and completes late down to 0.45 V. At 0.4 V no write succeeds, which is why the macro is never written asleep.
 The float is what lets the weak-NMOS, strong-PMOS corner write: at fs_cold and 0.6 V a single bit written with
-float_en held low does not flip within the access, and with the float it takes 167.2 ns (write_float in the same CI
-run, schematic cells). The figures at tt come from the write_far deck run by hand over vdd. The sweep over vdd is in the design
+float_en held low does not flip within the access, and with the float it takes 167.2 ns (write_float in the CI run
+of commit 5e522a9, extracted cells). The figures at tt come from the write_far deck run by hand over vdd. The sweep over vdd is in the design
 notes under Bitcell.
 
 ### Area
 
-The drawn array, 256 cells with their 16 row headers, is 166.8 um by 72.9 um (12,164 um2). The periphery is not
-drawn yet. The sequencer, routed on sky130hd in its own block, is 79.3 um by 79.3 um (doc/flow.md).
+The drawn array, 256 cells of 9.96 by 4.52 um with their 16 row headers, is 179.6 um by 72.9 um (13,097 um2,
+make layout at commit 5e522a9). The periphery is not drawn yet. The sequencer, routed on sky130hd in its own block, is 79.3 um by 79.3 um (doc/flow.md).
 
 ## Plots
 

@@ -380,6 +380,30 @@ the runs); a clock with one edge a period (wrong once rwl_en and float_en use th
 (30 s a run, kept); KLU in retention (half of that bench, kept). On a CI machine with 2 cores the run would take
 about three and a half hours, over the 120 minutes such a machine allows. The item stays open in signoff/pending.
 
+
+**CI cost with the drawn cell.** The CI run of 5e522a9 (clean clone, empty HOME, 8 cores with nothing else
+running, all three configurations SIGNOFF PASS) took 36 minutes and 251.7 CPU-minutes. The 68 minutes and 430
+CPU-minutes above were measured while other simulations shared the machine, so the two are not a before and
+after. This issue added the bitcell configuration, the hold SNM cases at 0 and 70 C (1,400 runs in place of
+1,000), the fs 70 C column read and the extracted cell in the single-cell benches. Wall time of each run, summed,
+from the run folders of that CI run:
+
+| bench | runs | minutes |
+|---|---|---|
+| function | 5 | 86.5 |
+| sleep | 5 | 53.6 |
+| march | 5 | 46.5 |
+| array_rows (sram_array) | 5 | 34.7 |
+| write_far | 150, and 5 in the bitcell10t configuration | 17.9 and 1.2 |
+| hold_snm | 1,400 | 8.3 |
+| column_read | 85 | 7.5 |
+| control_smoke | 5 | 6.8 |
+| retention | 3 | 5.9 |
+| faults (simulated part) | 6 | 4.1 |
+| periphery_wake, write_float | 6 | 1.5 |
+
+model, logic and flow are commands and are not in the table. The whole-macro transients are still four fifths of
+the run, so the cost stays open in signoff/pending with 251.7 CPU-minutes as its best figure.
 ## Layout
 
 **Gate contact merged into an end cap.** In the first drawn array q and qb were one net in every cell, so LVS saw
