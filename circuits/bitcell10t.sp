@@ -24,7 +24,7 @@ xm6 wblb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.5 ad=0.319 as=0.319 pd
 * Low-Vt throughout: the standard-Vt stack sank under 2 nA at ss_cold and never pulled rbl
 * to the sense threshold within the read. M8 and M10 are wide because they do not load rbl
 * and set most of the read current. M7 is kept small, since its drain sits on rbl. M8 at
-* 1.5 um would speed the write's restore by only 2 ns and cost 20 ns of read at ss_cold.
+* 1.5 um sped the write's restore by 2 to 6 ns but cost 16 ns of read at ss_cold.
 xm7 rbl rwl qbb vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.35 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xm8 qbb qb n10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm10 n10 rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

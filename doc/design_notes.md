@@ -116,7 +116,7 @@ ss_cold, and its speed is set by the pull-up. On the decks of the ss_cold run, a
 1.2 um access device 2 ns, M8 at 0.7 um 4 ns, and a 1 um pull-up 14 ns. A stronger pull-up alone costs hold SNM at
 fs and 70 C, so the pull-downs and access devices were widened with it: pull-downs 2.4/0.5, pull-ups 1/1 and access
 devices 1.1/0.5 keep the ratios of the first cut. M8 at 1.5 um took another 2 to 6 ns off the write but added
-20 ns to the slowest column read at ss_cold (173.4 ns), so M8 and M10 stay at 2 um.
+16 ns to the slowest column read at ss_cold (173.4 against 157.3 ns), so M8 and M10 stay at 2 um.
 
 **Hold SNM at fs and 70 C.** At fs the butterfly's trip point sits near 0.34 V of 0.4 V, so the pull-downs are the
 weak side there, while sf keeps more than 100 mV. With the first-cut pull-ups, mean minus 3 sigma at fs and 70 C
