@@ -36,6 +36,12 @@ class BenchError(Exception):
 
 # netlist text
 
+
+def decoder_line(supply):
+    """The row decoder instance with all 48 row lines, on the given supply."""
+    lines = " ".join(f"{name}{row}" for name in ("rwl", "wwl", "flt") for row in range(16))
+    return f"xdecoder a0 a1 a2 a3 rwl_en wwl_en float_en {lines} {supply} 0 row_decoder"
+
 def subckts(text):
     """Name to text of every .subckt in a netlist."""
     found = {}
@@ -285,9 +291,7 @@ def path_deck(header, netlist, supply, vddh, rbl_wire, rwl_wire):
         "xld_precharge_b precharge_b_h precharge_b vdd 0 level_down_x2",
         "xld_latch_en latch_en_h latch_en vdd 0 level_down_x2",
         "xld_hold low_h hold vdd 0 level_down",
-        "xdecoder a0 a1 a2 a3 rwl_en wwl_en float_en "
-        + " ".join(f"rwl{k}" for k in range(16)) + " " + " ".join(f"wwl{k}" for k in range(16)) + " "
-        + " ".join(f"flt{k}" for k in range(16)) + " vdd 0 row_decoder",
+        decoder_line("vdd"),
     ]
     # two columns under test, a lone zero and a lone one in row 0, and 14 more for the enable loads
     for column in ("zero", "one"):
@@ -406,9 +410,7 @@ def write_deck(header, netlist, supply, vddh, wires, access, name="write"):
         "xld_rwl_en low_h rwl_en vddp 0 level_down_x4",
         "xld_wwl_en wwl_en_h wwl_en vddp 0 level_down_x4",
         "xld_float_en float_en_h float_en vddp 0 level_down_x4",
-        "xdecoder a0 a1 a2 a3 rwl_en wwl_en float_en "
-        + " ".join(f"rwl{k}" for k in range(16)) + " " + " ".join(f"wwl{k}" for k in range(16)) + " "
-        + " ".join(f"flt{k}" for k in range(16)) + " vddp 0 row_decoder",
+        decoder_line("vddp"),
         f"xrow_header flt{row} vvdd vdd row_header",
         "rrbl rbl vdd 100k",
     ]
