@@ -60,11 +60,11 @@ cload_ph2 ph2 0 32f
 cload_ph3 ph3 0 32f
 
 * columns under test
-xwrite_one vdd wbl_one wblb_one vdd 0 write_driver
-xread_one rbl_one precharge_b latch_en hold dout_one vdd 0 read_column
+xwrite_one vdd wbl_one wblb_one dout_one vdd 0 write_driver
+xread_one rbl_one wbl_one wblb_one precharge_b latch_en hold dout_one vdd 0 read_column
 cdout_one dout_one 0 20f
-xwrite_zero 0 wbl_zero wblb_zero vdd 0 write_driver
-xread_zero rbl_zero precharge_b latch_en hold dout_zero vdd 0 read_column
+xwrite_zero 0 wbl_zero wblb_zero dout_zero vdd 0 write_driver
+xread_zero rbl_zero wbl_zero wblb_zero precharge_b latch_en hold dout_zero vdd 0 read_column
 cdout_zero dout_zero 0 20f
 
 * the other 14 columns, estimated as gate load: 3 fF on precharge_b, 6 fF on latch_en

@@ -57,98 +57,98 @@ xdrive_precharge precharge_in precharge_b vddp 0 bench_driver
 
 * periphery behind the header
 * The capacitors are estimated line loads: 16 cells and wire on each bit line, 20 fF on dout.
-xread_0 rbl0 precharge_b 0 0 dout0 vddp 0 read_column
-xwrite_0 0 wbl0 wblb0 vddp 0 write_driver
+xread_0 rbl0 wbl0 wblb0 precharge_b 0 0 dout0 vddp 0 read_column
+xwrite_0 0 wbl0 wblb0 dout0 vddp 0 write_driver
 crbl0 rbl0 0 25f
 cwbl0 wbl0 0 40f
 cwblb0 wblb0 0 40f
 cdout0 dout0 0 20f
-xread_1 rbl1 precharge_b 0 0 dout1 vddp 0 read_column
-xwrite_1 vddp wbl1 wblb1 vddp 0 write_driver
+xread_1 rbl1 wbl1 wblb1 precharge_b 0 0 dout1 vddp 0 read_column
+xwrite_1 vddp wbl1 wblb1 dout1 vddp 0 write_driver
 crbl1 rbl1 0 25f
 cwbl1 wbl1 0 40f
 cwblb1 wblb1 0 40f
 cdout1 dout1 0 20f
-xread_2 rbl2 precharge_b 0 0 dout2 vddp 0 read_column
-xwrite_2 0 wbl2 wblb2 vddp 0 write_driver
+xread_2 rbl2 wbl2 wblb2 precharge_b 0 0 dout2 vddp 0 read_column
+xwrite_2 0 wbl2 wblb2 dout2 vddp 0 write_driver
 crbl2 rbl2 0 25f
 cwbl2 wbl2 0 40f
 cwblb2 wblb2 0 40f
 cdout2 dout2 0 20f
-xread_3 rbl3 precharge_b 0 0 dout3 vddp 0 read_column
-xwrite_3 vddp wbl3 wblb3 vddp 0 write_driver
+xread_3 rbl3 wbl3 wblb3 precharge_b 0 0 dout3 vddp 0 read_column
+xwrite_3 vddp wbl3 wblb3 dout3 vddp 0 write_driver
 crbl3 rbl3 0 25f
 cwbl3 wbl3 0 40f
 cwblb3 wblb3 0 40f
 cdout3 dout3 0 20f
-xread_4 rbl4 precharge_b 0 0 dout4 vddp 0 read_column
-xwrite_4 0 wbl4 wblb4 vddp 0 write_driver
+xread_4 rbl4 wbl4 wblb4 precharge_b 0 0 dout4 vddp 0 read_column
+xwrite_4 0 wbl4 wblb4 dout4 vddp 0 write_driver
 crbl4 rbl4 0 25f
 cwbl4 wbl4 0 40f
 cwblb4 wblb4 0 40f
 cdout4 dout4 0 20f
-xread_5 rbl5 precharge_b 0 0 dout5 vddp 0 read_column
-xwrite_5 vddp wbl5 wblb5 vddp 0 write_driver
+xread_5 rbl5 wbl5 wblb5 precharge_b 0 0 dout5 vddp 0 read_column
+xwrite_5 vddp wbl5 wblb5 dout5 vddp 0 write_driver
 crbl5 rbl5 0 25f
 cwbl5 wbl5 0 40f
 cwblb5 wblb5 0 40f
 cdout5 dout5 0 20f
-xread_6 rbl6 precharge_b 0 0 dout6 vddp 0 read_column
-xwrite_6 0 wbl6 wblb6 vddp 0 write_driver
+xread_6 rbl6 wbl6 wblb6 precharge_b 0 0 dout6 vddp 0 read_column
+xwrite_6 0 wbl6 wblb6 dout6 vddp 0 write_driver
 crbl6 rbl6 0 25f
 cwbl6 wbl6 0 40f
 cwblb6 wblb6 0 40f
 cdout6 dout6 0 20f
-xread_7 rbl7 precharge_b 0 0 dout7 vddp 0 read_column
-xwrite_7 vddp wbl7 wblb7 vddp 0 write_driver
+xread_7 rbl7 wbl7 wblb7 precharge_b 0 0 dout7 vddp 0 read_column
+xwrite_7 vddp wbl7 wblb7 dout7 vddp 0 write_driver
 crbl7 rbl7 0 25f
 cwbl7 wbl7 0 40f
 cwblb7 wblb7 0 40f
 cdout7 dout7 0 20f
-xread_8 rbl8 precharge_b 0 0 dout8 vddp 0 read_column
-xwrite_8 0 wbl8 wblb8 vddp 0 write_driver
+xread_8 rbl8 wbl8 wblb8 precharge_b 0 0 dout8 vddp 0 read_column
+xwrite_8 0 wbl8 wblb8 dout8 vddp 0 write_driver
 crbl8 rbl8 0 25f
 cwbl8 wbl8 0 40f
 cwblb8 wblb8 0 40f
 cdout8 dout8 0 20f
-xread_9 rbl9 precharge_b 0 0 dout9 vddp 0 read_column
-xwrite_9 vddp wbl9 wblb9 vddp 0 write_driver
+xread_9 rbl9 wbl9 wblb9 precharge_b 0 0 dout9 vddp 0 read_column
+xwrite_9 vddp wbl9 wblb9 dout9 vddp 0 write_driver
 crbl9 rbl9 0 25f
 cwbl9 wbl9 0 40f
 cwblb9 wblb9 0 40f
 cdout9 dout9 0 20f
-xread_10 rbl10 precharge_b 0 0 dout10 vddp 0 read_column
-xwrite_10 0 wbl10 wblb10 vddp 0 write_driver
+xread_10 rbl10 wbl10 wblb10 precharge_b 0 0 dout10 vddp 0 read_column
+xwrite_10 0 wbl10 wblb10 dout10 vddp 0 write_driver
 crbl10 rbl10 0 25f
 cwbl10 wbl10 0 40f
 cwblb10 wblb10 0 40f
 cdout10 dout10 0 20f
-xread_11 rbl11 precharge_b 0 0 dout11 vddp 0 read_column
-xwrite_11 vddp wbl11 wblb11 vddp 0 write_driver
+xread_11 rbl11 wbl11 wblb11 precharge_b 0 0 dout11 vddp 0 read_column
+xwrite_11 vddp wbl11 wblb11 dout11 vddp 0 write_driver
 crbl11 rbl11 0 25f
 cwbl11 wbl11 0 40f
 cwblb11 wblb11 0 40f
 cdout11 dout11 0 20f
-xread_12 rbl12 precharge_b 0 0 dout12 vddp 0 read_column
-xwrite_12 0 wbl12 wblb12 vddp 0 write_driver
+xread_12 rbl12 wbl12 wblb12 precharge_b 0 0 dout12 vddp 0 read_column
+xwrite_12 0 wbl12 wblb12 dout12 vddp 0 write_driver
 crbl12 rbl12 0 25f
 cwbl12 wbl12 0 40f
 cwblb12 wblb12 0 40f
 cdout12 dout12 0 20f
-xread_13 rbl13 precharge_b 0 0 dout13 vddp 0 read_column
-xwrite_13 vddp wbl13 wblb13 vddp 0 write_driver
+xread_13 rbl13 wbl13 wblb13 precharge_b 0 0 dout13 vddp 0 read_column
+xwrite_13 vddp wbl13 wblb13 dout13 vddp 0 write_driver
 crbl13 rbl13 0 25f
 cwbl13 wbl13 0 40f
 cwblb13 wblb13 0 40f
 cdout13 dout13 0 20f
-xread_14 rbl14 precharge_b 0 0 dout14 vddp 0 read_column
-xwrite_14 0 wbl14 wblb14 vddp 0 write_driver
+xread_14 rbl14 wbl14 wblb14 precharge_b 0 0 dout14 vddp 0 read_column
+xwrite_14 0 wbl14 wblb14 dout14 vddp 0 write_driver
 crbl14 rbl14 0 25f
 cwbl14 wbl14 0 40f
 cwblb14 wblb14 0 40f
 cdout14 dout14 0 20f
-xread_15 rbl15 precharge_b 0 0 dout15 vddp 0 read_column
-xwrite_15 vddp wbl15 wblb15 vddp 0 write_driver
+xread_15 rbl15 wbl15 wblb15 precharge_b 0 0 dout15 vddp 0 read_column
+xwrite_15 vddp wbl15 wblb15 dout15 vddp 0 write_driver
 crbl15 rbl15 0 25f
 cwbl15 wbl15 0 40f
 cwblb15 wblb15 0 40f

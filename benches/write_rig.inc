@@ -76,23 +76,23 @@ xld_din13 odd d13 vddp 0 level_down
 xld_din14 even d14 vddp 0 level_down
 xld_din15 odd d15 vddp 0 level_down
 
-* write drivers
-xwrite0 d0 wbl0 wblb0 vddp 0 write_driver
-xwrite1 d1 wbl1 wblb1 vddp 0 write_driver
-xwrite2 d2 wbl2 wblb2 vddp 0 write_driver
-xwrite3 d3 wbl3 wblb3 vddp 0 write_driver
-xwrite4 d4 wbl4 wblb4 vddp 0 write_driver
-xwrite5 d5 wbl5 wblb5 vddp 0 write_driver
-xwrite6 d6 wbl6 wblb6 vddp 0 write_driver
-xwrite7 d7 wbl7 wblb7 vddp 0 write_driver
-xwrite8 d8 wbl8 wblb8 vddp 0 write_driver
-xwrite9 d9 wbl9 wblb9 vddp 0 write_driver
-xwrite10 d10 wbl10 wblb10 vddp 0 write_driver
-xwrite11 d11 wbl11 wblb11 vddp 0 write_driver
-xwrite12 d12 wbl12 wblb12 vddp 0 write_driver
-xwrite13 d13 wbl13 wblb13 vddp 0 write_driver
-xwrite14 d14 wbl14 wblb14 vddp 0 write_driver
-xwrite15 d15 wbl15 wblb15 vddp 0 write_driver
+* write drivers; dout only passes through them and is held low here, as the idle read column holds it
+xwrite0 d0 wbl0 wblb0 0 vddp 0 write_driver
+xwrite1 d1 wbl1 wblb1 0 vddp 0 write_driver
+xwrite2 d2 wbl2 wblb2 0 vddp 0 write_driver
+xwrite3 d3 wbl3 wblb3 0 vddp 0 write_driver
+xwrite4 d4 wbl4 wblb4 0 vddp 0 write_driver
+xwrite5 d5 wbl5 wblb5 0 vddp 0 write_driver
+xwrite6 d6 wbl6 wblb6 0 vddp 0 write_driver
+xwrite7 d7 wbl7 wblb7 0 vddp 0 write_driver
+xwrite8 d8 wbl8 wblb8 0 vddp 0 write_driver
+xwrite9 d9 wbl9 wblb9 0 vddp 0 write_driver
+xwrite10 d10 wbl10 wblb10 0 vddp 0 write_driver
+xwrite11 d11 wbl11 wblb11 0 vddp 0 write_driver
+xwrite12 d12 wbl12 wblb12 0 vddp 0 write_driver
+xwrite13 d13 wbl13 wblb13 0 vddp 0 write_driver
+xwrite14 d14 wbl14 wblb14 0 vddp 0 write_driver
+xwrite15 d15 wbl15 wblb15 0 vddp 0 write_driver
 
 * row 15 and its header
 xheader15 flt15 vvdd15 vdd row_header

@@ -1,5 +1,6 @@
 * read_column: read bit line precharge, keeper, sense inverter, output latch and gated dout stage
-.subckt read_column rbl precharge_b latch_en hold dout vddp vss
+.subckt read_column rbl wbl wblb precharge_b latch_en hold dout vddp vss
+* wbl and wblb only pass through, from the array above to the write driver below.
 
 * precharge
 * Refills a fully discharged rbl in about 12 ns at ss_cold, well inside P5.

@@ -1,5 +1,6 @@
 * write_driver: complementary write bit line drivers for one column
-.subckt write_driver din wbl wblb vddp vss
+.subckt write_driver din wbl wblb dout vddp vss
+* dout only passes through, from the read column above to the macro's bottom edge.
 
 * wblb, also drives the wbl stage
 * Each stage carries about 30 fF of bit line (16 access junctions and the wire). The NMOS is

@@ -1,31 +1,7 @@
 # sram_array: 16 x 16 bitcell10t with a row_header at the start of each row, drawn for Magic in batch
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-
-# Kind, width and length of one device of a schematic. The drawing takes its sizes from the
-# schematics that LVS holds it to, so a resized device needs no edit here.
-proc schematic_device {file instance} {
-    set handle [open $file]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] ne $instance} {
-            continue
-        }
-        foreach word [lrange $words 6 end] {
-            lassign [split $word =] key value
-            set param([string tolower $key]) $value
-        }
-        foreach key {m nf mult} {
-            if {[info exists param($key)] && $param($key) != 1} {
-                error "$instance of [file tail $file] has $key=$param($key), which is not drawn"
-            }
-        }
-        return [list [string map {sky130_fd_pr__ ""} [lindex $words 5]] $param(w) $param(l)]
-    }
-    error "no $instance in [file tail $file]"
-}
+source [file join $root layout primitives.tcl]
 
 # device kinds and sizes (um); Magic leaves a batch script on an error with status 0, hence the catch
 if {[catch {
@@ -53,23 +29,6 @@ if {[catch {
 set rows 16
 set columns 16
 
-# rules (um)
-set diff_space 0.27
-set tap_diff_space 0.27
-set nwell_ndiff 0.34
-set nwell_pdiff 0.18
-set poly_diff 0.075
-set poly_space 0.21
-set poly_tap 0.1
-set polycont_pdiff 0.235
-set li_space 0.17
-set m1_space 0.14
-set pad 0.16
-set bitline_width 0.23
-set signal_line 0.26
-set supply_line 0.32
-set vdd_line 0.5
-
 set out [file join $root build layout]
 file mkdir $out
 cd $out
@@ -78,125 +37,6 @@ foreach stale [glob -nocomplain *.mag] {
     file delete $stale
 }
 units microns
-
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    set a [grid [expr {min($x0, $x1)}]]
-    set b [grid [expr {min($y0, $y1)}]]
-    set c [grid [expr {max($x0, $x1)}]]
-    set d [grid [expr {max($y0, $y1)}]]
-    box values $a $b $c $d
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc mcon {x y} {
-    global pad
-    square mcon $x $y 0.085
-    square m1 $x $y $pad
-}
-
-proc via1 {x y} {
-    global pad
-    square via1 $x $y 0.13
-    square m1 $x $y $pad
-    square m2 $x $y $pad
-}
-
-# li at y_li up to a met2 line at y_m2, both at x
-proc stack {x y_li y_m2} {
-    global pad
-    mcon $x $y_li
-    via1 $x $y_m2
-    rect m1 [expr {$x - $pad}] [expr {min($y_li, $y_m2) - $pad}] [expr {$x + $pad}] [expr {max($y_li, $y_m2) + $pad}]
-}
-
-proc tap {kind x0 y0 x1 y1 contacts} {
-    if {$kind eq "p"} {
-        rect psubdiff $x0 $y0 $x1 $y1
-        set cut psubdiffcont
-    } else {
-        rect nsubdiff $x0 $y0 $x1 $y1
-        set cut nsubdiffcont
-    }
-    foreach {x y} $contacts {
-        square $cut $x $y 0.085
-    }
-}
-
-# One device from the kit's generator, gate contact on one end only, no metal.
-# Returns the cell and its shape relative to the diffusion's centre, in the
-# generator's frame: gate along x, width along y, contact towards +y. The generator
-# draws 0.29 um of diffusion on each side of the gate with the contacts in its middle,
-# so strip is the distance from the centre to each row of source and drain contacts.
-proc device {type w l} {
-    global devices
-    set key "$type $w $l"
-    if {[info exists devices($key)]} {
-        return $devices($key)
-    }
-    units internal
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l guard 0 \
-                  topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-    units microns
-    set diff [expr {[string match nfet* $type] ? "ndiff" : "pdiff"}]
-    load $name
-    foreach layer [list $diff polycont poly locali] {
-        select clear
-        box values -20 -20 20 20
-        select area $layer
-        set bbox($layer) [select bbox]
-    }
-    select clear
-    lassign $bbox($diff) x0 y0 x1 y1
-    set cx [expr {($x0 + $x1) / 2.0}]
-    set cy [expr {($y0 + $y1) / 2.0}]
-    lassign $bbox(polycont) p0 q0 p1 q1
-    set shape [dict create name $name cx $cx cy $cy \
-        w $w l $l \
-        half_len [expr {($x1 - $x0) / 2.0}] \
-        strip [expr {($x1 - $x0) / 2.0 - 0.145}] \
-        contact [expr {($q0 + $q1) / 2.0 - $cy}] \
-        head [expr {[lindex $bbox(poly) 3] - ($q0 + $q1) / 2.0}] \
-        endcap [expr {$y0 - [lindex $bbox(poly) 1]}] \
-        li_half [expr {$cy - [lindex $bbox(locali) 1]}]]
-    set devices($key) $shape
-    return $shape
-}
-
-# Place a device turned so that its gate runs along x, diffusion centre at (x, y).
-# side left puts the gate contact at x - contact, right at x + contact.
-proc place {shape side x y name} {
-    set cx [dict get $shape cx]
-    set cy [dict get $shape cy]
-    if {$side eq "left"} {
-        set orient 270
-        set tx [expr {$x + $cy}]
-        set ty [expr {$y - $cx}]
-    } else {
-        set orient 90
-        set tx [expr {$x - $cy}]
-        set ty [expr {$y + $cx}]
-    }
-    box values 0 0 0 0
-    getcell [dict get $shape name] $orient child 0 0 parent [grid $tx] [grid $ty]
-    identify $name
-    select clear
-}
-
-proc get {shape key} {
-    return [dict get $shape $key]
-}
-
-proc up {value {step 0.01}} {
-    return [expr {ceil($value / $step - 1e-6) * $step}]
-}
 
 # bitcell10t
 # The cell is drawn with its bit line contacts on the bottom edge and its n-well on the top edge,
@@ -461,12 +301,6 @@ proc column_x {column x} {
         return [expr {$column * $cell(width) + $x}]
     }
     return [expr {($column + 1) * $cell(width) - $x}]
-}
-
-proc pin {layer name x0 y0 x1 y1 index} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
 }
 
 proc draw_array {} {

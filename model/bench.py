@@ -204,7 +204,7 @@ def rbl_deck(header, netlist, supply):
         f"vsupply vdd 0 {supply}",
         f"vrbl rbl0 0 dc {0.8 * supply} ac 1",
         f"xarray {array_ports(nets)} sram_array",
-        "xcolumn rbl0 vdd 0 0 dout vdd 0 read_column",
+        "xcolumn rbl0 0 vdd vdd 0 0 dout vdd 0 read_column",
         "cdout dout 0 20f",
         *CONTROL_HEAD,
         f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
@@ -226,7 +226,7 @@ def cell_deck(header, netlist, supply):
     lines = deck_head("read current of one cell against the keeper", header, netlist) + [
         f"vsupply vdd 0 {supply}",
         f"vrbl rbl 0 dc {supply}",
-        "xcolumn rbl vdd 0 0 dout vdd 0 read_column",
+        "xcolumn rbl 0 0 vdd 0 0 dout vdd 0 read_column",
         "cdout dout 0 20f",
         "xcell_0 0 vdd vdd vdd rbl vdd vdd 0 bitcell10t",
     ]
@@ -295,14 +295,14 @@ def path_deck(header, netlist, supply, vddh, rbl_wire, rwl_wire):
     ]
     # two columns under test, a lone zero and a lone one in row 0, and 14 more for the enable loads
     for column in ("zero", "one"):
-        lines.append(f"xread_{column} rbl_{column} precharge_b latch_en hold dout_{column} vdd 0 read_column")
+        lines.append(f"xread_{column} rbl_{column} 0 0 precharge_b latch_en hold dout_{column} vdd 0 read_column")
         lines.append(f"cdout_{column} dout_{column} 0 20f")
         lines.append(f"cwire_{column} rbl_{column} 0 {rbl_wire:.4g}")
         for row in range(16):
             word_line = f"rwl{row}" if row < 2 else "0"
             lines.append(f"x{column}_{row} 0 0 wwl{row} {word_line} rbl_{column} vdd vdd 0 bitcell10t")
     for column in range(14):
-        lines.append(f"xread_{column} rbl_{column} precharge_b latch_en hold dout_{column} vdd 0 read_column")
+        lines.append(f"xread_{column} rbl_{column} 0 0 precharge_b latch_en hold dout_{column} vdd 0 read_column")
         lines.append(f"cdout_{column} dout_{column} 0 20f")
         lines.append(f"cwire_{column} rbl_{column} 0 {rbl_wire:.4g}")
         lines.append(f"xload_{column} 0 0 wwl0 rwl0 rbl_{column} vdd vdd 0 bitcell10t")
@@ -404,7 +404,7 @@ def write_deck(header, netlist, supply, vddh, wires, access, name="write"):
                 level = 1 - level
         lines += pulse(f"din{bit}", edges, vddh, high=bool((WRITE_STORED >> bit) & 1))
         lines.append(f"xld_din{bit} din{bit}_h d{bit} vddp 0 level_down")
-        lines.append(f"xwrite_{bit} d{bit} wbl{bit} wblb{bit} vddp 0 write_driver")
+        lines.append(f"xwrite_{bit} d{bit} wbl{bit} wblb{bit} 0 vddp 0 write_driver")
     lines += [f"xld_addr{bit} {'high_h' if address[bit] else 'low_h'} a{bit} vddp 0 level_down" for bit in range(4)]
     lines += [
         "xld_rwl_en low_h rwl_en vddp 0 level_down_x4",

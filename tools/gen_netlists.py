@@ -61,8 +61,8 @@ def macro_netlist():
 
     lines += ["", "* columns"]
     for column in range(COLUMNS):
-        lines.append(f"xwrite_{column} d{column} wbl{column} wblb{column} vddp vss write_driver")
-        lines.append(f"xread_{column} rbl{column} precharge_b_l latch_en_l hold_l dout{column} vddp vss read_column")
+        lines.append(f"xwrite_{column} d{column} wbl{column} wblb{column} dout{column} vddp vss write_driver")
+        lines.append(f"xread_{column} rbl{column} wbl{column} wblb{column} precharge_b_l latch_en_l hold_l dout{column} vddp vss read_column")
 
     lines += ["", "* array",
               f"xarray {bus('wbl', COLUMNS)} {bus('wblb', COLUMNS)} {bus('rbl', COLUMNS)} "
