@@ -1,19 +1,28 @@
-# Array and lone bitcell layout from the Magic script; the GDS is removed first so that a failed run leaves none
+# Layouts from the Magic scripts of layout/; each GDS is removed first so that a failed run leaves none
 LAYOUT_DIR := build/layout
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-plots
 
-layout: $(LAYOUT_DIR)/sram_array.gds $(LAYOUT_DIR)/bitcell10t.gds
+BLOCKS := read_column write_driver
+
+layout: $(LAYOUT_DIR)/sram_array.gds $(LAYOUT_DIR)/bitcell10t.gds $(BLOCKS:%=$(LAYOUT_DIR)/%.gds)
 
 # the script writes the lone cell after the array
 $(LAYOUT_DIR)/bitcell10t.gds: $(LAYOUT_DIR)/sram_array.gds
 
-$(LAYOUT_DIR)/sram_array.gds: layout/sram_array.tcl circuits/bitcell10t.sp circuits/row_header.sp
+$(LAYOUT_DIR)/sram_array.gds: layout/sram_array.tcl layout/primitives.tcl circuits/bitcell10t.sp circuits/row_header.sp
 	@mkdir -p $(@D)
 	rm -f $@ $(LAYOUT_DIR)/bitcell10t.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	@test -s $@ -a -s $(LAYOUT_DIR)/bitcell10t.gds || { tail -20 $(LAYOUT_DIR)/magic.log; echo "no GDS written" >&2; exit 1; }
+
+# periphery blocks, each drawn in a folder of its own at the pitch and pins of the lone bitcell
+$(BLOCKS:%=$(LAYOUT_DIR)/%.gds): $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/primitives.tcl circuits/%.sp $(LAYOUT_DIR)/bitcell10t.gds
+	@mkdir -p $(@D)/$*
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > $(LAYOUT_DIR)/$*/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*/magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(LAYOUT_DIR)/$*/magic.log; echo "no GDS written" >&2; exit 1; }
 
 # figures in doc/, from the GDS just built
 layout-plots: $(LAYOUT_DIR)/sram_array.gds tools/plot_layout.py
