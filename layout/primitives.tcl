@@ -170,3 +170,18 @@ proc pin {layer name x0 y0 x1 y1 index} {
     port make $index
 }
 
+
+# Column pitch and the x of column 0's bit line pins on the bottom edge, read from the drawn array.
+# Odd columns are mirrored, so the pitch is the mean of the x of rbl0 and rbl1.
+proc array_columns {gds} {
+    units microns
+    gds read $gds
+    load sram_array
+    box values 0 0 0 0
+    foreach name {wbl0 wblb0 rbl0 rbl1} {
+        findlabel $name
+        lassign [box values] x0 y0 x1 y1
+        set x($name) [expr {($x0 + $x1) / 2.0}]
+    }
+    return [dict create pitch [expr {($x(rbl0) + $x(rbl1)) / 2.0}] wbl $x(wbl0) wblb $x(wblb0) rbl $x(rbl0)]
+}

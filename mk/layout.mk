@@ -17,8 +17,8 @@ $(LAYOUT_DIR)/sram_array.gds: layout/sram_array.tcl layout/primitives.tcl circui
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	@test -s $@ -a -s $(LAYOUT_DIR)/bitcell10t.gds || { tail -20 $(LAYOUT_DIR)/magic.log; echo "no GDS written" >&2; exit 1; }
 
-# periphery blocks, each drawn in a folder of its own at the pitch and pins of the lone bitcell
-$(BLOCKS:%=$(LAYOUT_DIR)/%.gds): $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/primitives.tcl circuits/%.sp $(LAYOUT_DIR)/bitcell10t.gds
+# periphery blocks, each drawn in a folder of its own at the pitch and pins of the array
+$(BLOCKS:%=$(LAYOUT_DIR)/%.gds): $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/primitives.tcl circuits/%.sp $(LAYOUT_DIR)/sram_array.gds
 	@mkdir -p $(@D)/$*
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > $(LAYOUT_DIR)/$*/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*/magic.log; exit 1; }
