@@ -60,6 +60,7 @@ cload_ph2 ph2 0 32f
 cload_ph3 ph3 0 32f
 
 * columns under test
+* dout carries the tile's input and its route from the macro's pin, 20 fF, beyond the drawn columns.
 xwrite_one vdd wbl_one wblb_one dout_one vdd 0 write_driver
 xread_one rbl_one wbl_one wblb_one precharge_b latch_en hold dout_one vdd 0 read_column
 cdout_one dout_one 0 20f
@@ -117,12 +118,10 @@ cload_wwl1 wwl1 0 137f
 * wire beyond the extracted cells
 * Each cell carries its own share of every line (tools/line_caps.py --cell): 0.89 fF of rbl,
 * 2.32 fF of rwl, 1.87 fF of wwl and 1.07 fF of wbl and wblb. The 16 cells of a column
-* already make up the array's 14.1 fF of rbl, so rbl keeps only the 10 fF route estimate.
-* Rows 0 and 1 hold 2 cells each here, so they keep the extracted line less 2 cells:
-* rwl0 35.6 - 4.6 = 31.0 fF, rwl1 35.8 - 4.6 = 31.2 fF, wwl0 30.2 - 3.7 = 26.5 fF and
-* wwl1 36.1 - 3.7 = 32.4 fF.
-cwire_rbl_one rbl_one 0 10f
-cwire_rbl_zero rbl_zero 0 10f
+* already make up the array's 14.1 fF of rbl, and the read column abuts the array, so rbl
+* needs no wire of its own. Rows 0 and 1 hold 2 cells each here, so they keep the extracted
+* line less 2 cells: rwl0 35.6 - 4.6 = 31.0 fF, rwl1 35.8 - 4.6 = 31.2 fF, wwl0 30.2 - 3.7 =
+* 26.5 fF and wwl1 36.1 - 3.7 = 32.4 fF.
 cwire_rwl0 rwl0 0 31.0f
 cwire_wwl0 wwl0 0 26.5f
 cwire_rwl1 rwl1 0 31.2f

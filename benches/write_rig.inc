@@ -5,6 +5,7 @@
 .include $ROOT/circuits/periphery_header.sp
 .include $ROOT/circuits/row_decoder.sp
 .include $ROOT/circuits/write_driver.sp
+.include $ROOT/circuits/read_column.sp
 
 * supplies
 vsupply supply 0 {vdd}
@@ -76,23 +77,23 @@ xld_din13 odd d13 vddp 0 level_down
 xld_din14 even d14 vddp 0 level_down
 xld_din15 odd d15 vddp 0 level_down
 
-* write drivers; dout only passes through them and is held low here, as the idle read column holds it
-xwrite0 d0 wbl0 wblb0 0 vddp 0 write_driver
-xwrite1 d1 wbl1 wblb1 0 vddp 0 write_driver
-xwrite2 d2 wbl2 wblb2 0 vddp 0 write_driver
-xwrite3 d3 wbl3 wblb3 0 vddp 0 write_driver
-xwrite4 d4 wbl4 wblb4 0 vddp 0 write_driver
-xwrite5 d5 wbl5 wblb5 0 vddp 0 write_driver
-xwrite6 d6 wbl6 wblb6 0 vddp 0 write_driver
-xwrite7 d7 wbl7 wblb7 0 vddp 0 write_driver
-xwrite8 d8 wbl8 wblb8 0 vddp 0 write_driver
-xwrite9 d9 wbl9 wblb9 0 vddp 0 write_driver
-xwrite10 d10 wbl10 wblb10 0 vddp 0 write_driver
-xwrite11 d11 wbl11 wblb11 0 vddp 0 write_driver
-xwrite12 d12 wbl12 wblb12 0 vddp 0 write_driver
-xwrite13 d13 wbl13 wblb13 0 vddp 0 write_driver
-xwrite14 d14 wbl14 wblb14 0 vddp 0 write_driver
-xwrite15 d15 wbl15 wblb15 0 vddp 0 write_driver
+* write drivers
+xwrite0 d0 wbl0 wblb0 dout0 vddp 0 write_driver
+xwrite1 d1 wbl1 wblb1 dout1 vddp 0 write_driver
+xwrite2 d2 wbl2 wblb2 dout2 vddp 0 write_driver
+xwrite3 d3 wbl3 wblb3 dout3 vddp 0 write_driver
+xwrite4 d4 wbl4 wblb4 dout4 vddp 0 write_driver
+xwrite5 d5 wbl5 wblb5 dout5 vddp 0 write_driver
+xwrite6 d6 wbl6 wblb6 dout6 vddp 0 write_driver
+xwrite7 d7 wbl7 wblb7 dout7 vddp 0 write_driver
+xwrite8 d8 wbl8 wblb8 dout8 vddp 0 write_driver
+xwrite9 d9 wbl9 wblb9 dout9 vddp 0 write_driver
+xwrite10 d10 wbl10 wblb10 dout10 vddp 0 write_driver
+xwrite11 d11 wbl11 wblb11 dout11 vddp 0 write_driver
+xwrite12 d12 wbl12 wblb12 dout12 vddp 0 write_driver
+xwrite13 d13 wbl13 wblb13 dout13 vddp 0 write_driver
+xwrite14 d14 wbl14 wblb14 dout14 vddp 0 write_driver
+xwrite15 d15 wbl15 wblb15 dout15 vddp 0 write_driver
 
 * row 15 and its header
 xheader15 flt15 vvdd15 vdd row_header
@@ -190,23 +191,24 @@ xothers_wblb14 wblb14 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={o
 xothers_wbl15 wbl15 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
 xothers_wblb15 wblb15 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={others_w} l=0.5 ad={others_ad} as={others_ad} pd={others_pd} ps={others_pd}
 
-* read bit lines at precharge
-rrbl0 rbl0 vdd 100k
-rrbl1 rbl1 vdd 100k
-rrbl2 rbl2 vdd 100k
-rrbl3 rbl3 vdd 100k
-rrbl4 rbl4 vdd 100k
-rrbl5 rbl5 vdd 100k
-rrbl6 rbl6 vdd 100k
-rrbl7 rbl7 vdd 100k
-rrbl8 rbl8 vdd 100k
-rrbl9 rbl9 vdd 100k
-rrbl10 rbl10 vdd 100k
-rrbl11 rbl11 vdd 100k
-rrbl12 rbl12 vdd 100k
-rrbl13 rbl13 vdd 100k
-rrbl14 rbl14 vdd 100k
-rrbl15 rbl15 vdd 100k
+* read columns, precharging rbl as between reads
+* The write bit lines reach the drivers through them, as in the macro.
+xread0 rbl0 wbl0 wblb0 0 0 0 dout0 vddp 0 read_column
+xread1 rbl1 wbl1 wblb1 0 0 0 dout1 vddp 0 read_column
+xread2 rbl2 wbl2 wblb2 0 0 0 dout2 vddp 0 read_column
+xread3 rbl3 wbl3 wblb3 0 0 0 dout3 vddp 0 read_column
+xread4 rbl4 wbl4 wblb4 0 0 0 dout4 vddp 0 read_column
+xread5 rbl5 wbl5 wblb5 0 0 0 dout5 vddp 0 read_column
+xread6 rbl6 wbl6 wblb6 0 0 0 dout6 vddp 0 read_column
+xread7 rbl7 wbl7 wblb7 0 0 0 dout7 vddp 0 read_column
+xread8 rbl8 wbl8 wblb8 0 0 0 dout8 vddp 0 read_column
+xread9 rbl9 wbl9 wblb9 0 0 0 dout9 vddp 0 read_column
+xread10 rbl10 wbl10 wblb10 0 0 0 dout10 vddp 0 read_column
+xread11 rbl11 wbl11 wblb11 0 0 0 dout11 vddp 0 read_column
+xread12 rbl12 wbl12 wblb12 0 0 0 dout12 vddp 0 read_column
+xread13 rbl13 wbl13 wblb13 0 0 0 dout13 vddp 0 read_column
+xread14 rbl14 wbl14 wblb14 0 0 0 dout14 vddp 0 read_column
+xread15 rbl15 wbl15 wblb15 0 0 0 dout15 vddp 0 read_column
 
 * stored pattern: odd columns hold 1, bit 0 starts at 0
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd}

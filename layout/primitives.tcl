@@ -28,6 +28,10 @@ proc schematic_device {file instance} {
     error "no $instance in [file tail $file]"
 }
 
+# Only our own cells are looked up, since the kit's libraries on Magic's search path hold cells of the
+# same names (sky130_sram_macros has a write_driver), which load would read instead of a new cell.
+path search .
+
 # rules (um)
 set diff_space 0.27
 set tap_diff_space 0.27

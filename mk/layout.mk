@@ -6,7 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 BLOCKS := read_column write_driver
 
-layout: $(LAYOUT_DIR)/sram_array.gds $(LAYOUT_DIR)/bitcell10t.gds $(BLOCKS:%=$(LAYOUT_DIR)/%.gds)
+layout: $(LAYOUT_DIR)/sram_array.gds $(LAYOUT_DIR)/bitcell10t.gds $(BLOCKS:%=$(LAYOUT_DIR)/%.gds) $(LAYOUT_DIR)/array_columns.gds
 
 # the script writes the lone cell after the array
 $(LAYOUT_DIR)/bitcell10t.gds: $(LAYOUT_DIR)/sram_array.gds
@@ -24,8 +24,16 @@ $(BLOCKS:%=$(LAYOUT_DIR)/%.gds): $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/primit
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > $(LAYOUT_DIR)/$*/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*/magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(LAYOUT_DIR)/$*/magic.log; echo "no GDS written" >&2; exit 1; }
 
+# array over its columns, for the figure and the area
+$(LAYOUT_DIR)/array_columns.gds: tools/stack_columns.py $(LAYOUT_DIR)/sram_array.gds $(BLOCKS:%=$(LAYOUT_DIR)/%.gds)
+	rm -f $@
+	klayout -zz -r $< -rd folder=$(LAYOUT_DIR) -rd out=$@
+	@test -s $@ || { echo "no GDS written" >&2; exit 1; }
+
 # figures in doc/, from the GDS just built
-layout-plots: $(LAYOUT_DIR)/sram_array.gds tools/plot_layout.py
+layout-plots: $(LAYOUT_DIR)/sram_array.gds $(LAYOUT_DIR)/array_columns.gds tools/plot_layout.py
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=bitcell10t -rd out=doc/bitcell10t_layout.png -rd width=900
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=sram_array -rd out=doc/sram_array_layout.png -rd width=1200 \
 	  -rd texts=0 -rd layers=64/20,65/20,65/44,66/20,68/20
+	klayout -zz -r tools/plot_layout.py -rd gds=$(LAYOUT_DIR)/array_columns.gds -rd cell=array_columns \
+	  -rd out=doc/column_layout.png -rd width=900 -rd window=$(COLUMN_WINDOW)
