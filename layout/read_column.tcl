@@ -112,8 +112,10 @@ proc draw {} {
     load read_column
 
     # upper band, left to right: forward inverter, hold stack, latch_en inverter, pass gate, rbl group
-    put forward_p left 0.28 $y_p
-    put forward_n left 0.28 $y_n
+    # Gate contacts 0.33 from the left edge keep their nitride cut 0.27 from the mirrored column's.
+    set x_forward 0.33
+    put forward_p left $x_forward $y_p
+    put forward_n left $x_forward $y_n
     put hold_p1 left 2.13 [expr {$y_p + $step}]
     put hold_n1 left 2.13 [expr {$y_n - $step}]
     # hold_p2 and hold_n2 take their gates on the right, away from the stored_b column. The matched
@@ -155,7 +157,7 @@ proc draw {} {
     rect li [at dout_gate right] [expr {$y_tap - 0.085}] 9.405 [expr {$y_tap + 0.085}]
 
     # forward inverter: stored in, stored_b out, and stored_b over to the hold stack's gates
-    rect li 0.195 $y_n 0.365 $y_p
+    rect li [expr {$x_forward - 0.085}] $y_n [expr {$x_forward + 0.085}] $y_p
     rect li [at forward_p left] [at forward_n top] [at forward_p right] [at forward_p bottom]
     rect li [at forward_p left] [expr {$y_gap - 0.085}] 2.215 [expr {$y_gap + 0.085}]
     rect li 2.045 [at hold_n1 y] 2.215 [at hold_p1 y]
@@ -202,10 +204,10 @@ proc draw {} {
     stack $x_precharge $y_precharge_b $y_precharge_b
 
     # stored: forward gates, hold stack and pass gate on one met2 line
-    foreach x [list 0.28 2.64 6.47] {
+    foreach x [list $x_forward 2.64 6.47] {
         stack $x $y_stored $y_stored
     }
-    hline m2 0.28 6.47 $y_stored $signal_line
+    hline m2 $x_forward 6.47 $y_stored $signal_line
 
     # latch_en to hold_p2 and the inverter input
     stack [at hold_p2 gate] $y_p $y_latch_en

@@ -30,7 +30,8 @@ $(LAYOUT_DIR)/array_columns.gds: tools/stack_columns.py $(LAYOUT_DIR)/sram_array
 	klayout -zz -r $< -rd folder=$(LAYOUT_DIR) -rd out=$@
 	@test -s $@ || { echo "no GDS written" >&2; exit 1; }
 
-# figures in doc/, from the GDS just built
+# figures in doc/, from the GDS just built; the column figure shows column 0 under rows 0 and 1
+COLUMN_WINDOW := -0.4,-13.0,10.4,9.3
 layout-plots: $(LAYOUT_DIR)/sram_array.gds $(LAYOUT_DIR)/array_columns.gds tools/plot_layout.py
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=bitcell10t -rd out=doc/bitcell10t_layout.png -rd width=900
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=sram_array -rd out=doc/sram_array_layout.png -rd width=1200 \
