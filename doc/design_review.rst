@@ -157,3 +157,30 @@ signoff/sram16x16.toml``.
      - the fault is drawn too (make layout) and caught by the lone-zero read at ss_cold; it still moves the
        model's read current from 953 to 241 nA
      - the faults check (spec:column_lone_zero)
+   * - The write rig had the array alone on each bit line, so the route of wbl and wblb through the read column
+       to the driver was in no write bench, and rbl sat on a 100 kohm resistor
+     - minor
+     - wbl and wblb are feed-through ports of read_column, and dout of write_driver, in both schematics and the
+       macro's instances; the rig takes the sixteen read columns, precharging rbl
+     - write_far with both blocks extracted (rows write_far and driver_write_far), lvs of both blocks
+   * - ``load write_driver`` in Magic read the kit's SRAM library cell of that name instead of drawing ours
+     - major
+     - Magic's search path is our own folder only (layout/primitives.tcl)
+     - lvs of the write_driver configuration
+   * - Mirrored read columns had their keepers' p-implants 0.23 um apart across the right edge and their forward
+       gates' nitride cuts 0.19 um apart across the left edge, though each block alone was clean
+     - minor
+     - keeper 0.32 um and forward gate contacts 0.33 um from the edges
+     - the kit's KLayout deck and Magic on the stacked array and columns (tools/stack_columns.py), run by hand
+       at commit 1c71998; the macro's top cell will carry this check in its own configuration
+   * - rbl from the array to the sense gates is 4.8 um of met1, because the low-Vt precharge and the standard-Vt
+       keeper cannot share a diffusion
+     - note
+     - kept 0.23 um wide and narrow of pads; 1.44 fF extracted against the 10 fF of route first estimated
+     - column_read (rows column_read_slowest and column_read_access)
+   * - The hold pair's inner devices (hold_p2, hold_n2) take their gate contacts on the right, unlike the forward
+       inverter and the outer hold devices
+     - note
+     - the loop's two inverters (forward pair, hold_p1 and hold_n1) are drawn alike; the inner devices are the
+       latch_en switches, whose mismatch does not bias the loop
+     - column_read (row column_read_slowest_fs_70c, 20 samples, where a held zero was once lost)

@@ -152,7 +152,9 @@ notes under Bitcell.
 ### Area
 
 The drawn array, 256 cells of 9.96 by 4.52 um with their 16 row headers, is 179.6 um by 72.9 um (13,097 um2,
-make layout at commit 5e522a9). The periphery is not drawn yet. The sequencer, routed on sky130hd in its own block, is 79.3 um by 79.3 um (doc/flow.md).
+make layout at commit 5e522a9). The column periphery below it, a read column (8.26 um) over a write driver
+(4.39 um) in every column, is 12.65 um high, so the array with its columns takes 179.6 by 85.3 um (15,315 um2, make
+layout at commit 1c71998). The row periphery, the level-downs and the header are not drawn yet. The sequencer, routed on sky130hd in its own block, is 79.3 um by 79.3 um (doc/flow.md).
 
 ## Plots
 
@@ -161,6 +163,8 @@ make layout at commit 5e522a9). The periphery is not drawn yet. The sequencer, r
 ![March reads at ss_cold on the extracted array](march_ss_cold.png)
 
 ![Drawn array](sram_array_layout.png)
+
+![Column 0 under rows 0 and 1 of the array](column_layout.png)
 
 The butterfly and the march reads are drawn from the run folders of the CI run above by
 `PYTHONPATH=. python3 tools/plot_results.py --runs build/signoff/sram16x16/spec`, and the layout by

@@ -440,6 +440,41 @@ use the extracted figures.
 | wwl | 22.4 fF | 29.3 to 34.6 fF |
 | vvdd | 22.4 fF | 39.5 fF, 21.9 of it to vdd |
 
+**Kit cell under our name.** The first write_driver GDS held the kit's cell of that name from its SRAM library,
+because Magic's default search path reaches sky130_sram_macros and `load write_driver` read that cell instead of
+starting a new one. The log said so ("read from path"), and LVS would have refused it. layout/primitives.tcl now sets
+the search path to our own folder only. The array's GDS came out identical.
+
+**Tap contacts at the tap's edge.** The write driver's taps were 0.8 um long with two contacts 0.4 um apart, which
+left 0.115 um of tap beyond each contact (licon.7 asks 0.12, 16 errors in Magic). The taps are 0.9 um long now.
+
+**Implants across the mirrored edge.** Two cases of the read column were legal alone and failed only with mirrored
+neighbours, in a stack of the array and its columns checked by hand with the kit's KLayout deck. The keepers of two
+mirrored columns had their p-implants 0.23 um apart across the right edge (0.38 asked), so the keeper moved 0.08 um
+left. The gate contacts of the forward inverter sat 0.28 um from the left edge, so their nitride poly cuts were 0.19
+um apart across it (npc.2 asks 0.27, 14 markers). They sit 0.33 um from the edge now.
+
+**Column periphery against estimated loads.** The drawn columns (extracted by `signoff extract` at commit 1c71998,
+wire only, coupling included) against what the benches carried before:
+
+| line | estimate in the benches | extracted |
+|---|---|---|
+| rbl at the sense input | 14.1 fF of array plus 10 fF of route | 14.1 fF of array plus 1.44 fF in the read column |
+| wbl at the driver | 15.7 fF of array | 15.7 fF of array plus 1.42 fF in the read column and 1.11 fF in the driver |
+| wblb at the driver | 15.7 fF of array | 15.7 fF of array plus 1.56 fF in the read column and 2.20 fF in the driver |
+| dout | 20 fF at the pin | 0.87 fF in the read column and 0.56 fF in the driver, plus the 20 fF at the pin |
+
+The read column abuts the array, so the 10 fF route estimate on rbl goes. The 20 fF on dout stands for the tile's
+input and its route from the macro's pin, so it stays in the benches. wblb in the driver includes the gates of the
+wbl inverter. The write rig had only the array on each bit line, with a 100 kohm resistor holding each rbl at
+precharge. It now takes the sixteen read columns, so that wbl and wblb reach the drivers through them as in the
+macro.
+
+The figures moved by less than 5%. With `signoff sim signoff/sram16x16.toml BENCH --corner ss_cold` at commit
+3437d25, both blocks extracted in the macro's configuration, the slowest column_read sample went from 157.3 to 154.4 ns and
+the slowest write_far sample from 242.0 to 244.0 ns. The read gained less than 10 fF at about 3 ns each would suggest.
+The extraction also puts wire on the column's inner nodes (1.38 fF on sense), which the schematic did not carry.
+
 ## Range crossings
 
 `make crossings` runs each block's shortest bench once, without mismatch, where the ranges of the specification meet

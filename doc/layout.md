@@ -1,4 +1,4 @@
-# Array layout
+# Layout
 
 The array, sram_array, holds 256 bitcell10t cells in 16 rows and 16 columns, with one row_header at the start of
 each row. One Magic Tcl script, layout/sram_array.tcl, draws it from the kit's device generators and wires it in
@@ -79,6 +79,63 @@ stack in every cell. vvdd couples 26.3 fF to the vdd line beside it, and rbl 2.5
 column next to it. wwl of rows 0 and 15 is lighter because it has no mirrored row beside it. Inside each cell q
 carries 2.4 fF of wire and qb 4.3 fF, since qb crosses the left half in met2.
 
+## Column periphery
+
+Below the array each column has a read_column and under it a write_driver, both one column wide and drawn by
+their own scripts, layout/read_column.tcl and layout/write_driver.tcl. `make layout` runs them after the array,
+because each script reads the column pitch and the x of wbl0, wblb0 and rbl0 from the array's GDS (the pitch is the
+mean of the x of rbl0 and rbl1, since odd columns are mirrored). Like the array, odd columns take the blocks
+mirrored. Each block's top edge is its y = 0, so read_column sits at the array's origin and write_driver at the
+read column's bottom edge. tools/stack_columns.py places the array over all 32 blocks for the figure below and for
+the area, and prints both.
+
+| block | width | height | devices |
+|---|---|---|---|
+| read_column | 9.96 um | 8.26 um | 20 |
+| write_driver | 9.96 um | 4.39 um | 4 |
+
+The column periphery is 12.65 um high, and the array with its columns takes 179.6 by 85.3 um (15,315 um2, against
+13,097 um2 for the array alone, make layout at commit 1c71998).
+
+![Column 0 under rows 0 and 1](column_layout.png)
+
+### Read column
+
+rbl comes down from the array at its own x and meets the keeper drain, the precharge drain and both sense gates
+within about 4.8 um of met1, 0.23 um wide, since every femtofarad on rbl costs about 3 ns of read. The precharge
+(low-Vt) and the keeper (standard Vt) cannot share a diffusion, which is what sets that length. The upper band holds
+the rbl group, the latch_en inverter, the pass gate and the latch, with the PMOS row on top in the n-well. The
+lower band holds the buffer, the dout stage and the clamp. The latch's forward inverter and the hold pair's outer
+devices all have their gate contacts on the left, so the two halves of the loop are drawn alike. The series pairs
+share their middle diffusion, so the script stops if a pair is resized to two different widths.
+
+The keeper sits 0.32 um from the right edge, so that its p-implant stays 0.38 um from the mirrored keeper's, and
+the forward gate contacts sit 0.33 um from the left edge, so that their nitride cut stays 0.27 um from the mirrored
+column's. Neither shows in the block's own DRC, only with the columns abutted (see Checks).
+
+### Write driver
+
+The two inverters are stacked, the NMOS pair on top and the PMOS pair in the n-well below, each pair on one
+diffusion with its supply in the middle. All four gate contacts line up on the right, where din runs down to the
+bottom edge. The taps sit beside dout at the right. The n-well spans the full width, so it joins the mirrored
+neighbours'. Note that the kit's SRAM library, which is on Magic's default search path, has a cell named
+write_driver, so layout/primitives.tcl limits the search path to our own folder.
+
+### Pins
+
+| block | ports | layer | pin |
+|---|---|---|---|
+| read_column | rbl, wbl, wblb | met1 | top edge, at the array's x (rbl 9.365, wbl 1.71, wblb 5.47 um) |
+| read_column | dout, wbl, wblb | met1 | straight through the bottom edge (dout at 7.6 um) |
+| read_column | precharge_b, latch_en, hold | met2 | full-width lines at y -0.51, -1.10 and -4.70 um |
+| read_column | vddp, vss | met2 | full-width lines, two each (vddp -2.135 and -5.675, vss -4.225 and -7.765 um) |
+| write_driver | wbl, wblb, dout | met1 | top edge, at the same x |
+| write_driver | din | met1 | bottom edge at 6.4 um |
+| write_driver | vddp, vss | met2 | full-width lines |
+
+wbl and wblb pass through read_column, and dout through write_driver, as ports of both schematics, so LVS holds the
+routes and the extraction carries them into every bench.
+
 ## Checks
 
 `signoff run signoff/sram_array.toml --only drc,lvs,pex` finds no DRC error in the kit's KLayout deck or in Magic's
@@ -94,3 +151,11 @@ it extracted. The array extraction stays flat, so the array's benches are not af
 
 Both figures are drawn by `make layout-plots` (tools/plot_layout.py in KLayout) from the GDS that `make layout`
 writes. The array figure leaves out li1, met2 and the labels, to keep the tiling readable.
+
+`signoff run signoff/read_column.toml` and `signoff run signoff/write_driver.toml` check each block alone (both DRC
+decks, LVS, extraction) and hold its locked row, column_read_access and driver_write_far, with the rest of its bench
+as schematic. The abutted columns are checked by hand on the output of tools/stack_columns.py, with the kit's
+KLayout deck (sky130A_mr.drc, feol and beol) and Magic's full rules on the flattened cell. At commit 1c71998 KLayout
+finds nothing, and Magic finds only what it finds on the array alone with the same script, at the row headers. The
+first pass found the two cases of the read column above, on the mirrored edges.
+
