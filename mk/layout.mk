@@ -37,4 +37,4 @@ layout-plots: $(LAYOUT_DIR)/sram_array.gds $(LAYOUT_DIR)/array_columns.gds tools
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=sram_array -rd out=doc/sram_array_layout.png -rd width=1200 \
 	  -rd texts=0 -rd layers=64/20,65/20,65/44,66/20,68/20
 	klayout -zz -r tools/plot_layout.py -rd gds=$(LAYOUT_DIR)/array_columns.gds -rd cell=array_columns \
-	  -rd out=doc/column_layout.png -rd width=900 -rd window=$(COLUMN_WINDOW)
+	  -rd out=doc/column_layout.png -rd width=600 -rd window=$(COLUMN_WINDOW)
