@@ -68,11 +68,11 @@ xwrite_zero 0 wbl_zero wblb_zero dout_zero vdd 0 write_driver
 xread_zero rbl_zero wbl_zero wblb_zero precharge_b latch_en hold dout_zero vdd 0 read_column
 cdout_zero dout_zero 0 20f
 
-* the other 14 columns, estimated as gate load: 3 fF on precharge_b, 6 fF on latch_en
-* and 7 fF on hold each
-cload_precharge_b precharge_b 0 42f
-cload_latch_en latch_en 0 84f
-cload_hold hold 0 98f
+* the other 14 columns, each as its gate load (3 fF on precharge_b, 6 fF on latch_en, 7 fF on hold)
+* and the wire of the drawn column (1.83, 3.18 and 3.09 fF, extracted)
+cload_precharge_b precharge_b 0 68f
+cload_latch_en latch_en 0 129f
+cload_hold hold 0 141f
 
 * cells: row 0 alone differs from rows 1 to 15
 xone_0 wbl_one wblb_one wwl0 rwl0 rbl_one vdd vdd 0 bitcell10t

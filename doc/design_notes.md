@@ -474,6 +474,19 @@ The figures moved by less than 5%. With `signoff sim signoff/sram16x16.toml BENC
 3437d25, both blocks extracted in the macro's configuration, the slowest column_read sample went from 157.3 to 154.4 ns and
 the slowest write_far sample from 242.0 to 244.0 ns. The read gained less than 10 fF at about 3 ns each would suggest.
 The extraction also puts wire on the column's inner nodes (1.38 fF on sense), which the schematic did not carry.
+column_read also counts the other 14 columns' share of the control lines as their gate load plus the extracted wire
+of a drawn column (68, 129 and 141 fF on precharge_b, latch_en and hold), which left its slowest ss_cold sample at
+154.5 ns.
+
+**Read access with the drawn columns.** The march read at ss_cold went from 124.6 ns (CI run of 5e522a9, columns
+as schematic) to 137.7 ns (`signoff sim signoff/sram16x16.toml march --corner ss_cold` at commit 5670a5f), 10.5%
+slower, still inside the 170 ns budget. The whole macro never carried a wire estimate for the columns, so all of
+their extracted wire is new to it. Two runs of the same deck by ngspice, with capacitors taken out of the
+extracted netlist by hand, split the 13.1 ns. Without any wire of the two blocks the read took 124.4 ns, which
+agrees with the schematic figure. Without only the read column's wire on precharge_b, latch_en and hold (1.83,
+3.18 and 3.09 fF a column, 29, 51 and 49 fF over the row of columns) it took 134.4 ns. So 3.3 ns is the control
+lines, which the level-downs drive, and about 10 ns is the wire inside each column on rbl, sense, the latch nodes
+(2.2 and 2.4 fF) and the buffer output.
 
 ## Range crossings
 
