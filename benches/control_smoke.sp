@@ -274,98 +274,98 @@ cload_wwl15 wwl15 0 165f
 cload_flt15 flt15 0 18f
 
 * columns: write drivers, read columns, and the bit line load of 15 cells
-xwrite0 din0 wbl0 wblb0 vddp 0 write_driver
-xread0 rbl0 precharge_b latch_en hold dout0 vddp 0 read_column
+xwrite0 din0 wbl0 wblb0 dout0 vddp 0 write_driver
+xread0 rbl0 wbl0 wblb0 precharge_b latch_en hold dout0 vddp 0 read_column
 cload_wbl0 wbl0 0 15f
 cload_wblb0 wblb0 0 15f
 cload_rbl0 rbl0 0 20f
 cload_dout0 dout0 0 20f
-xwrite1 din1 wbl1 wblb1 vddp 0 write_driver
-xread1 rbl1 precharge_b latch_en hold dout1 vddp 0 read_column
+xwrite1 din1 wbl1 wblb1 dout1 vddp 0 write_driver
+xread1 rbl1 wbl1 wblb1 precharge_b latch_en hold dout1 vddp 0 read_column
 cload_wbl1 wbl1 0 15f
 cload_wblb1 wblb1 0 15f
 cload_rbl1 rbl1 0 20f
 cload_dout1 dout1 0 20f
-xwrite2 din2 wbl2 wblb2 vddp 0 write_driver
-xread2 rbl2 precharge_b latch_en hold dout2 vddp 0 read_column
+xwrite2 din2 wbl2 wblb2 dout2 vddp 0 write_driver
+xread2 rbl2 wbl2 wblb2 precharge_b latch_en hold dout2 vddp 0 read_column
 cload_wbl2 wbl2 0 15f
 cload_wblb2 wblb2 0 15f
 cload_rbl2 rbl2 0 20f
 cload_dout2 dout2 0 20f
-xwrite3 din3 wbl3 wblb3 vddp 0 write_driver
-xread3 rbl3 precharge_b latch_en hold dout3 vddp 0 read_column
+xwrite3 din3 wbl3 wblb3 dout3 vddp 0 write_driver
+xread3 rbl3 wbl3 wblb3 precharge_b latch_en hold dout3 vddp 0 read_column
 cload_wbl3 wbl3 0 15f
 cload_wblb3 wblb3 0 15f
 cload_rbl3 rbl3 0 20f
 cload_dout3 dout3 0 20f
-xwrite4 din4 wbl4 wblb4 vddp 0 write_driver
-xread4 rbl4 precharge_b latch_en hold dout4 vddp 0 read_column
+xwrite4 din4 wbl4 wblb4 dout4 vddp 0 write_driver
+xread4 rbl4 wbl4 wblb4 precharge_b latch_en hold dout4 vddp 0 read_column
 cload_wbl4 wbl4 0 15f
 cload_wblb4 wblb4 0 15f
 cload_rbl4 rbl4 0 20f
 cload_dout4 dout4 0 20f
-xwrite5 din5 wbl5 wblb5 vddp 0 write_driver
-xread5 rbl5 precharge_b latch_en hold dout5 vddp 0 read_column
+xwrite5 din5 wbl5 wblb5 dout5 vddp 0 write_driver
+xread5 rbl5 wbl5 wblb5 precharge_b latch_en hold dout5 vddp 0 read_column
 cload_wbl5 wbl5 0 15f
 cload_wblb5 wblb5 0 15f
 cload_rbl5 rbl5 0 20f
 cload_dout5 dout5 0 20f
-xwrite6 din6 wbl6 wblb6 vddp 0 write_driver
-xread6 rbl6 precharge_b latch_en hold dout6 vddp 0 read_column
+xwrite6 din6 wbl6 wblb6 dout6 vddp 0 write_driver
+xread6 rbl6 wbl6 wblb6 precharge_b latch_en hold dout6 vddp 0 read_column
 cload_wbl6 wbl6 0 15f
 cload_wblb6 wblb6 0 15f
 cload_rbl6 rbl6 0 20f
 cload_dout6 dout6 0 20f
-xwrite7 din7 wbl7 wblb7 vddp 0 write_driver
-xread7 rbl7 precharge_b latch_en hold dout7 vddp 0 read_column
+xwrite7 din7 wbl7 wblb7 dout7 vddp 0 write_driver
+xread7 rbl7 wbl7 wblb7 precharge_b latch_en hold dout7 vddp 0 read_column
 cload_wbl7 wbl7 0 15f
 cload_wblb7 wblb7 0 15f
 cload_rbl7 rbl7 0 20f
 cload_dout7 dout7 0 20f
-xwrite8 din8 wbl8 wblb8 vddp 0 write_driver
-xread8 rbl8 precharge_b latch_en hold dout8 vddp 0 read_column
+xwrite8 din8 wbl8 wblb8 dout8 vddp 0 write_driver
+xread8 rbl8 wbl8 wblb8 precharge_b latch_en hold dout8 vddp 0 read_column
 cload_wbl8 wbl8 0 15f
 cload_wblb8 wblb8 0 15f
 cload_rbl8 rbl8 0 20f
 cload_dout8 dout8 0 20f
-xwrite9 din9 wbl9 wblb9 vddp 0 write_driver
-xread9 rbl9 precharge_b latch_en hold dout9 vddp 0 read_column
+xwrite9 din9 wbl9 wblb9 dout9 vddp 0 write_driver
+xread9 rbl9 wbl9 wblb9 precharge_b latch_en hold dout9 vddp 0 read_column
 cload_wbl9 wbl9 0 15f
 cload_wblb9 wblb9 0 15f
 cload_rbl9 rbl9 0 20f
 cload_dout9 dout9 0 20f
-xwrite10 din10 wbl10 wblb10 vddp 0 write_driver
-xread10 rbl10 precharge_b latch_en hold dout10 vddp 0 read_column
+xwrite10 din10 wbl10 wblb10 dout10 vddp 0 write_driver
+xread10 rbl10 wbl10 wblb10 precharge_b latch_en hold dout10 vddp 0 read_column
 cload_wbl10 wbl10 0 15f
 cload_wblb10 wblb10 0 15f
 cload_rbl10 rbl10 0 20f
 cload_dout10 dout10 0 20f
-xwrite11 din11 wbl11 wblb11 vddp 0 write_driver
-xread11 rbl11 precharge_b latch_en hold dout11 vddp 0 read_column
+xwrite11 din11 wbl11 wblb11 dout11 vddp 0 write_driver
+xread11 rbl11 wbl11 wblb11 precharge_b latch_en hold dout11 vddp 0 read_column
 cload_wbl11 wbl11 0 15f
 cload_wblb11 wblb11 0 15f
 cload_rbl11 rbl11 0 20f
 cload_dout11 dout11 0 20f
-xwrite12 din12 wbl12 wblb12 vddp 0 write_driver
-xread12 rbl12 precharge_b latch_en hold dout12 vddp 0 read_column
+xwrite12 din12 wbl12 wblb12 dout12 vddp 0 write_driver
+xread12 rbl12 wbl12 wblb12 precharge_b latch_en hold dout12 vddp 0 read_column
 cload_wbl12 wbl12 0 15f
 cload_wblb12 wblb12 0 15f
 cload_rbl12 rbl12 0 20f
 cload_dout12 dout12 0 20f
-xwrite13 din13 wbl13 wblb13 vddp 0 write_driver
-xread13 rbl13 precharge_b latch_en hold dout13 vddp 0 read_column
+xwrite13 din13 wbl13 wblb13 dout13 vddp 0 write_driver
+xread13 rbl13 wbl13 wblb13 precharge_b latch_en hold dout13 vddp 0 read_column
 cload_wbl13 wbl13 0 15f
 cload_wblb13 wblb13 0 15f
 cload_rbl13 rbl13 0 20f
 cload_dout13 dout13 0 20f
-xwrite14 din14 wbl14 wblb14 vddp 0 write_driver
-xread14 rbl14 precharge_b latch_en hold dout14 vddp 0 read_column
+xwrite14 din14 wbl14 wblb14 dout14 vddp 0 write_driver
+xread14 rbl14 wbl14 wblb14 precharge_b latch_en hold dout14 vddp 0 read_column
 cload_wbl14 wbl14 0 15f
 cload_wblb14 wblb14 0 15f
 cload_rbl14 rbl14 0 20f
 cload_dout14 dout14 0 20f
-xwrite15 din15 wbl15 wblb15 vddp 0 write_driver
-xread15 rbl15 precharge_b latch_en hold dout15 vddp 0 read_column
+xwrite15 din15 wbl15 wblb15 dout15 vddp 0 write_driver
+xread15 rbl15 wbl15 wblb15 precharge_b latch_en hold dout15 vddp 0 read_column
 cload_wbl15 wbl15 0 15f
 cload_wblb15 wblb15 0 15f
 cload_rbl15 rbl15 0 20f

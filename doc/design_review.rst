@@ -184,3 +184,9 @@ signoff/sram16x16.toml``.
      - the loop's two inverters (forward pair, hold_p1 and hold_n1) are drawn alike; the inner devices are the
        latch_en switches, whose mismatch does not bias the loop
      - column_read (row column_read_slowest_fs_70c, 20 samples, where a held zero was once lost)
+   * - With the drawn read column, rbl lost its 10 fF route estimate, and the planted standard-Vt M7 read the lone
+       zero at ss_cold in 291 ns, late but right, so column_lone_zero no longer caught it
+     - minor
+     - the entry on column_lone_zero stays as a listed miss in signoff/pending; a second entry holds the same
+       patch to the read time (412.5 ns against 200 ns in its own run)
+     - the faults check (spec:column_read_slowest, entry read_buffer_standard_vt_slow)

@@ -66,10 +66,11 @@ The write misses the 225 ns that we aimed at for its worst sample, and hold SNM 
 1.3 mV. Both stay inside their limits, and the trade between them is in doc/design_notes.md under Bitcell.
 
 Four faults are planted: the periphery header driven with the wrong polarity (retention_current), a standard-Vt
-M7 in the bitcell, drawn too (column_lone_zero), ready raised one phase early in the sequencer (logic_bench) and,
+M7 in the bitcell, drawn too (column_read_slowest), ready raised one phase early in the sequencer (logic_bench) and,
 in the drawn array, wbl and wblb crossed at the pins of the mirrored columns (lvs). The standard-Vt M7 moves the
-model's read current from 953 to 241 nA at tt, but since the model and the transistor read now share the drawn
-cell, the model follows it and model_agreement no longer catches it.
+model's read current from 953 to 241 nA at tt, but since the model and the transistor read share the drawn cell,
+the model follows it and model_agreement does not catch it. Its entry on column_lone_zero has been a listed miss in
+signoff/pending since the read column was drawn, because the lone zero now reads late but right.
 
 The whole run takes 251.7 CPU-minutes, above the 150 we aim for, so a CI machine with 2 cores would need about two
 hours. Most of it is the twenty whole-macro transients on the extracted array. What was tried and

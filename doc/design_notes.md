@@ -488,6 +488,13 @@ agrees with the schematic figure. Without only the read column's wire on prechar
 lines, which the level-downs drive, and about 10 ns is the wire inside each column on rbl, sense, the latch nodes
 (2.2 and 2.4 fF) and the buffer output.
 
+**Planted M7 fault read late but right.** In the first CI run with the drawn columns (commit 41a2cc7) the planted
+standard-Vt M7 no longer failed column_lone_zero. rbl had lost the 10 fF route estimate, and the lone zero at
+ss_cold read in 291 ns, past the access but right by the end of the window. The entry stays in as a listed miss,
+and a second entry of the same patch on column_read_slowest fails it at 412.5 ns (`signoff run
+signoff/sram16x16.toml --only faults` at that commit plus the new entry). The same run failed control_smoke
+on every corner, because its deck still had the old ports of read_column and write_driver.
+
 ## Range crossings
 
 `make crossings` runs each block's shortest bench once, without mismatch, where the ranges of the specification meet
