@@ -32,33 +32,39 @@ doc/design_review.rst and the failures met while sizing it in doc/design_notes.m
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit 5e522a9 on 2026-12-23, on
-this machine (8 cores, nothing else running): all three configurations ended SIGNOFF PASS, in 36 minutes and 251.7
-CPU-minutes. The array is drawn and extracted (doc/layout.md). function, march, sleep, retention and array_rows
-simulate the extracted array with the periphery as schematic. hold_snm, write_far, write_float and column_read
-simulate the drawn bitcell, extracted alone, with the rest of each line's wire in the bench. signoff labels a row
-"on the schematic" whenever any cell of its bench is schematic.
+The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit 249b1dd on 2026-12-23, on
+this machine (8 cores, nothing else running), in 37 minutes and 269.4 CPU-minutes. bitcell10t, sram_array,
+read_column and write_driver ended SIGNOFF PASS. sram16x16 ended SIGNOFF OPEN, because its one failed item is
+listed in signoff/pending: the planted standard-Vt M7 is no longer caught by column_lone_zero (see below). The array
+and the column periphery (read columns and write drivers) are drawn and extracted (doc/layout.md). function, march,
+sleep, retention and control_smoke simulate the extracted array and columns with the rest of the periphery as
+schematic, and array_rows the extracted array alone. hold_snm, write_far, write_float and column_read simulate the
+drawn bitcell, extracted alone, with the rest of each line's wire in the bench, and the last three take the
+extracted columns too. signoff
+labels a row "on the schematic" whenever any cell of its bench is schematic.
 
 | row | limit | worst figure | worst case | source |
 |---|---|---|---|---|
-| function, every row written and read back | 0 bits | 0 bits | all five corners | extracted array |
-| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five corners | extracted array |
-| read access time, slowest read of the march | 200 ns | 124.6 ns | ss_cold, 0 C | extracted array |
+| function, every row written and read back | 0 bits | 0 bits | all five corners | extracted array and columns |
+| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five corners | extracted array and columns |
+| read access time, slowest read of the march | 200 ns | 137.7 ns | ss_cold, 0 C | extracted array and columns |
 | array_checkerboard, rows 0 and 15 of the drawn array | 0 bits | 0 bits | all five corners | extracted array |
-| DRC (KLayout and Magic), LVS, extraction of sram_array and of bitcell10t alone | clean, match | clean, match | | layout |
+| DRC (KLayout and Magic), LVS, extraction of sram_array, bitcell10t, read_column and write_driver | clean, match | clean, match | | layout |
 | hold SNM at 0.4 V, mean minus 3 sigma of 100 samples | at least 40 mV | 46.7 mV | fs_cold at 70 C | extracted cell |
 | hold SNM at 0.3 V (stretch) | at least 20 mV | -4.1 mV, missed | fs_cold at 70 C | extracted cell |
-| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 242.0 ns (mean 229.5, sigma 3.9 ns) | ss_cold, 0 C | extracted cells |
+| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 244.0 ns (mean 229.5, sigma 4.1 ns) | ss_cold, 0 C | extracted cells and columns |
 | cell_write_far, sixteen extracted cells, no mismatch | 250 ns | 217.9 ns | ss_cold, 0 C | extracted cells |
-| pattern held 10 us asleep at 0.4 V, then read | 0 bits | 0 bits | all five corners | extracted array |
-| sleep release to the first correct read | 1500 ns | 810.4 ns | ss_cold, 0 C | extracted array |
-| retention current at 0.4 V, 27 C | 50 nA | 6.1 nA | tt | extracted array |
-| retention current at 0.4 V, 70 C (no limit) | | 84.4 nA at tt, 591.4 nA at ff_hot | 70 C | extracted array |
-| slowest column read of 20 mismatch samples | 200 ns | 157.3 ns | ss_cold, 0 C | extracted cells |
-| slowest column read at fs and 70 C, 20 samples | 200 ns | 88.6 ns | fs_cold at 70 C | extracted cells |
-| single-bit write at fs_cold without the row float, over the write with it | at least 1.5 | 2.99 | fs_cold, 0 C | extracted cells |
-| dout while hold is high during the wake | 60 mV | 5.9 mV | fs_cold, 0 C | schematic |
-| model against transistors on read access at 0.6 V | 15% | 0.12% (81.6 against 81.7 ns) | tt | model and extracted array |
+| driver_write_far, sixteen extracted write drivers, no mismatch | 250 ns | 207.9 ns | ss_cold, 0 C | extracted drivers |
+| pattern held 10 us asleep at 0.4 V, then read | 0 bits | 0 bits | all five corners | extracted array and columns |
+| sleep release to the first correct read | 1500 ns | 823.4 ns | ss_cold, 0 C | extracted array and columns |
+| retention current at 0.4 V, 27 C | 50 nA | 6.1 nA | tt | extracted array and columns |
+| retention current at 0.4 V, 70 C (no limit) | | 84.4 nA at tt, 591.4 nA at ff_hot | 70 C | extracted array and columns |
+| slowest column read of 20 mismatch samples | 200 ns | 154.5 ns | ss_cold, 0 C | extracted cells and columns |
+| column_read_access, the extracted read column alone, no mismatch | 200 ns | 138.9 ns | ss_cold, 0 C | extracted read column |
+| slowest column read at fs and 70 C, 20 samples | 200 ns | 89.0 ns | fs_cold at 70 C | extracted cells and columns |
+| single-bit write at fs_cold without the row float, over the write with it | at least 1.5 | 2.99 | fs_cold, 0 C | extracted cells and columns |
+| dout while hold is high during the wake | 60 mV | 9.5 mV | fs_cold, 0 C | extracted columns |
+| model against transistors on read access at 0.6 V | 15% | 0.18% (85.8 against 85.9 ns) | tt | model and extracted array and columns |
 | sequencer bench around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | | logic (Icarus) |
 | sequencer through the OpenROAD flow: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 3.57 ns, 0.19 ns | slow and fast libraries | routed block |
 
@@ -72,13 +78,13 @@ model's read current from 953 to 241 nA at tt, but since the model and the trans
 the model follows it and model_agreement does not catch it. Its entry on column_lone_zero has been a listed miss in
 signoff/pending since the read column was drawn, because the lone zero now reads late but right.
 
-The whole run takes 251.7 CPU-minutes, above the 150 we aim for, so a CI machine with 2 cores would need about two
+The whole run takes 269.4 CPU-minutes, above the 150 we aim for, so a CI machine with 2 cores would need over two
 hours. Most of it is the twenty whole-macro transients on the extracted array. What was tried and
 measured is in doc/design_notes.md under Benches, and the item stays open in signoff/pending. The range crossings
 (`make crossings`) and the extracted line loads against the first estimates are in the same notes.
 
 ![Hold butterfly](doc/hold_butterfly.png) ![March reads at ss_cold](doc/march_ss_cold.png)
-![Drawn array](doc/sram_array_layout.png)
+![Drawn array](doc/sram_array_layout.png) ![Column 0 under rows 0 and 1](doc/column_layout.png)
 
 The butterfly and march plots are drawn from the folders of that run by
 `PYTHONPATH=. python3 tools/plot_results.py --runs build/signoff/sram16x16/spec` (needs matplotlib), and the layout

@@ -404,6 +404,29 @@ from the run folders of that CI run:
 
 model, logic and flow are commands and are not in the table. The whole-macro transients are still four fifths of
 the run, so the cost stays open in signoff/pending with 251.7 CPU-minutes as its best figure.
+
+**CI cost with the drawn columns.** The CI run of 249b1dd (clean clone, empty HOME, 8 cores with nothing else
+running) took 37 minutes and 269.4 CPU-minutes, 17.7 more than the run of 5e522a9. The two new configurations
+cost little. The write rig's sixteen read columns doubled the cost of a write_far run, and the second fault entry
+adds 60 column reads. Wall time of each run, summed, from the run folders of that CI run:
+
+| bench | runs | minutes |
+|---|---|---|
+| function | 5 | 89.0 |
+| march | 5 | 48.7 |
+| sleep | 5 | 46.8 |
+| array_rows (sram_array) | 5 | 38.2 |
+| write_far | 150, and 5 each in the bitcell10t and write_driver configurations | 37.0, 6.3 and 5.9 |
+| hold_snm | 1,400 | 7.2 |
+| column_read | 85, and 5 in the read_column configuration | 6.2 and 1.6 |
+| faults (simulated part) | 67 | 8.8 |
+| control_smoke | 5 | 4.6 |
+| retention | 3 | 4.8 |
+| periphery_wake, write_float | 6 | 1.7 |
+
+Each configuration's checks took, in wall minutes from its report while all five ran side by side: sram16x16 37.2,
+sram_array 10.0, bitcell10t 1.6, write_driver 1.6 and read_column 0.6. The whole-macro transients are still most
+of the run, and the cost stays open in signoff/pending.
 ## Layout
 
 **Gate contact merged into an end cap.** In the first drawn array q and qb were one net in every cell, so LVS saw
