@@ -49,6 +49,17 @@ set signal_line 0.26
 set supply_line 0.32
 set vdd_line 0.5
 
+# Work in folder, emptied of the .mag files of an earlier run, since Magic would read an old .mag
+# instead of drawing the cell anew
+proc work_folder {folder} {
+    file mkdir $folder
+    cd $folder
+    foreach stale [glob -nocomplain *.mag] {
+        file delete $stale
+    }
+    units microns
+}
+
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }

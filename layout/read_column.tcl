@@ -22,14 +22,7 @@ if {[catch {
     exit 1
 }
 
-set out [file join $root build layout]
-file mkdir [file join $out read_column]
-cd [file join $out read_column]
-# Magic would read an old .mag instead of drawing the cell anew
-foreach stale [glob -nocomplain *.mag] {
-    file delete $stale
-}
-units microns
+work_folder [file join $root build layout read_column]
 
 # Place a device with its gate contact at x_gate (side left or right of the diffusion) and its
 # diffusion centre at height y; dev() keeps the shape for the wiring below.
@@ -288,10 +281,10 @@ proc draw {} {
 }
 
 if {[catch {
-    set columns [array_columns [file join $out sram_array.gds]]
+    set columns [array_columns [file join $root build layout sram_array.gds]]
     draw
     load read_column
-    gds write [file join $out read_column.gds]
+    gds write [file join $root build layout read_column.gds]
 } error]} {
     puts stderr "read_column.tcl: $error"
     exit 1

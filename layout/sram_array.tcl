@@ -29,14 +29,7 @@ if {[catch {
 set rows 16
 set columns 16
 
-set out [file join $root build layout]
-file mkdir $out
-cd $out
-# Magic would read an old .mag instead of drawing the cell anew
-foreach stale [glob -nocomplain *.mag] {
-    file delete $stale
-}
-units microns
+work_folder [file join $root build layout]
 
 # bitcell10t
 # The cell is drawn with its bit line contacts on the bottom edge and its n-well on the top edge,

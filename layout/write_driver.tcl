@@ -19,13 +19,7 @@ if {[catch {
     exit 1
 }
 
-set out [file join $root build layout write_driver]
-file mkdir $out
-cd $out
-foreach stale [glob -nocomplain *.mag] {
-    file delete $stale
-}
-units microns
+work_folder [file join $root build layout write_driver]
 
 # The two inverters sit one above the other, NMOS pair on top and PMOS pair in the n-well below,
 # each pair on one diffusion with its supply strip shared in the middle. All four gate contacts
