@@ -3,7 +3,8 @@
 .include $ROOT/circuits/read_column.sp
 .include $ROOT/circuits/write_driver.sp
 .include $ROOT/circuits/level_down.sp
-.include $ROOT/circuits/row_decoder.sp
+.include $ROOT/circuits/rowdec_predecode.sp
+.include $ROOT/circuits/rowdec_row.sp
 
 .param p0=187.5n phase=62.5n
 
@@ -42,8 +43,18 @@ xld_hold low hold vdd 0 level_down
 * row decoder: both predecoders, rows 0 and 1
 xpredecode_low a0 a1 pl0 pl1 pl2 pl3 vdd 0 rowdec_predecode
 xpredecode_high a2 a3 ph0 ph1 ph2 ph3 vdd 0 rowdec_predecode
-xrow0 pl0 ph0 rwl_en wwl_en float_en rwl0 wwl0 flt0 vdd 0 rowdec_row
-xrow1 pl1 ph0 rwl_en wwl_en float_en rwl1 wwl1 flt1 vdd 0 rowdec_row
+xrow0 pl0 ph0 rwl_en wwl_en float_en hold rwl0 wwl0 flt0 vdd 0 rowdec_row
+xrow1 pl1 ph0 rwl_en wwl_en float_en hold rwl1 wwl1 flt1 vdd 0 rowdec_row
+
+* predecode line wire between the drawn blocks, not drawn yet: 40 um of metal 1 each
+cwire_pl0 pl0 0 8f
+cwire_pl1 pl1 0 8f
+cwire_pl2 pl2 0 8f
+cwire_pl3 pl3 0 8f
+cwire_ph0 ph0 0 8f
+cwire_ph1 ph1 0 8f
+cwire_ph2 ph2 0 8f
+cwire_ph3 ph3 0 8f
 
 * the other 14 rows, estimated as gate load: 8 fF of NAND input on each enable, and on
 * each predecode line as many select inputs as it feeds beyond the rows drawn here

@@ -1,8 +1,9 @@
-* control_smoke: sequencer through d_cosim into the level-downs, row decoder and sleep clamps
+* control_smoke: sequencer through d_cosim into the level-downs and the row decoder with its sleep clamps
 
 .include $ROOT/circuits/level_down.sp
+.include $ROOT/circuits/rowdec_predecode.sp
+.include $ROOT/circuits/rowdec_row.sp
 .include $ROOT/circuits/row_decoder.sp
-.include $ROOT/circuits/sleep_clamp.sp
 .include $ROOT/circuits/bitcell10t.sp
 .include $ROOT/circuits/row_header.sp
 .include $ROOT/circuits/write_driver.sp
@@ -149,61 +150,25 @@ xld_sleep h_sleep sleep vdd 0 level_down
 xld_hold h_hold hold vdd 0 level_down
 
 * row decoder
-xdecoder addr0 addr1 addr2 addr3 rwl_en wwl_en float_en
+xdecoder addr0 addr1 addr2 addr3 rwl_en wwl_en float_en hold
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + flt0 flt1 flt2 flt3 flt4 flt5 flt6 flt7 flt8 flt9 flt10 flt11 flt12 flt13 flt14 flt15
 + vddp 0 row_decoder
 
-* sleep clamps
-xclamp_rwl0 hold rwl0 0 sleep_clamp
-xclamp_rwl1 hold rwl1 0 sleep_clamp
-xclamp_rwl2 hold rwl2 0 sleep_clamp
-xclamp_rwl3 hold rwl3 0 sleep_clamp
-xclamp_rwl4 hold rwl4 0 sleep_clamp
-xclamp_rwl5 hold rwl5 0 sleep_clamp
-xclamp_rwl6 hold rwl6 0 sleep_clamp
-xclamp_rwl7 hold rwl7 0 sleep_clamp
-xclamp_rwl8 hold rwl8 0 sleep_clamp
-xclamp_rwl9 hold rwl9 0 sleep_clamp
-xclamp_rwl10 hold rwl10 0 sleep_clamp
-xclamp_rwl11 hold rwl11 0 sleep_clamp
-xclamp_rwl12 hold rwl12 0 sleep_clamp
-xclamp_rwl13 hold rwl13 0 sleep_clamp
-xclamp_rwl14 hold rwl14 0 sleep_clamp
-xclamp_rwl15 hold rwl15 0 sleep_clamp
-xclamp_wwl0 hold wwl0 0 sleep_clamp
-xclamp_wwl1 hold wwl1 0 sleep_clamp
-xclamp_wwl2 hold wwl2 0 sleep_clamp
-xclamp_wwl3 hold wwl3 0 sleep_clamp
-xclamp_wwl4 hold wwl4 0 sleep_clamp
-xclamp_wwl5 hold wwl5 0 sleep_clamp
-xclamp_wwl6 hold wwl6 0 sleep_clamp
-xclamp_wwl7 hold wwl7 0 sleep_clamp
-xclamp_wwl8 hold wwl8 0 sleep_clamp
-xclamp_wwl9 hold wwl9 0 sleep_clamp
-xclamp_wwl10 hold wwl10 0 sleep_clamp
-xclamp_wwl11 hold wwl11 0 sleep_clamp
-xclamp_wwl12 hold wwl12 0 sleep_clamp
-xclamp_wwl13 hold wwl13 0 sleep_clamp
-xclamp_wwl14 hold wwl14 0 sleep_clamp
-xclamp_wwl15 hold wwl15 0 sleep_clamp
-xclamp_flt0 hold flt0 0 sleep_clamp
-xclamp_flt1 hold flt1 0 sleep_clamp
-xclamp_flt2 hold flt2 0 sleep_clamp
-xclamp_flt3 hold flt3 0 sleep_clamp
-xclamp_flt4 hold flt4 0 sleep_clamp
-xclamp_flt5 hold flt5 0 sleep_clamp
-xclamp_flt6 hold flt6 0 sleep_clamp
-xclamp_flt7 hold flt7 0 sleep_clamp
-xclamp_flt8 hold flt8 0 sleep_clamp
-xclamp_flt9 hold flt9 0 sleep_clamp
-xclamp_flt10 hold flt10 0 sleep_clamp
-xclamp_flt11 hold flt11 0 sleep_clamp
-xclamp_flt12 hold flt12 0 sleep_clamp
-xclamp_flt13 hold flt13 0 sleep_clamp
-xclamp_flt14 hold flt14 0 sleep_clamp
-xclamp_flt15 hold flt15 0 sleep_clamp
+* decoder wire between the drawn blocks, not drawn yet: 40 um of metal 1 on each
+* predecode line, and along the slices on each enable
+cwire_pl0 xdecoder.pl0 0 8f
+cwire_pl1 xdecoder.pl1 0 8f
+cwire_pl2 xdecoder.pl2 0 8f
+cwire_pl3 xdecoder.pl3 0 8f
+cwire_ph0 xdecoder.ph0 0 8f
+cwire_ph1 xdecoder.ph1 0 8f
+cwire_ph2 xdecoder.ph2 0 8f
+cwire_ph3 xdecoder.ph3 0 8f
+cwire_rwl_en rwl_en 0 8f
+cwire_wwl_en wwl_en 0 8f
+cwire_float_en float_en 0 8f
 
 * row 5: 16 real cells and their header
 xcell0 wbl0 wblb0 wwl5 rwl5 rbl0 vvdd5 vdd 0 bitcell10t

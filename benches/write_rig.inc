@@ -3,7 +3,8 @@
 .include $ROOT/circuits/row_header.sp
 .include $ROOT/circuits/level_down.sp
 .include $ROOT/circuits/periphery_header.sp
-.include $ROOT/circuits/row_decoder.sp
+.include $ROOT/circuits/rowdec_predecode.sp
+.include $ROOT/circuits/rowdec_row.sp
 .include $ROOT/circuits/write_driver.sp
 .include $ROOT/circuits/read_column.sp
 
@@ -25,6 +26,7 @@ xbuf_din0 din0_src 0 0 vddh vddh din0 sky130_fd_sc_hd__buf_2
 
 * periphery as in the macro
 xld_sleep low sleep_l vdd 0 level_down
+xld_hold low hold_l vdd 0 level_down
 xheader sleep_l vddp vdd 0 periphery_header
 xld_addr0 addr a0 vddp 0 level_down
 xld_addr1 addr a1 vddp 0 level_down
@@ -39,10 +41,21 @@ xld_float_en float_en float_en_l vddp 0 level_down_x4
 * ngspice expands instances in a time that grows with the square of their count.
 xpredecode_low a0 a1 pl0 pl1 pl2 pl3 vddp 0 rowdec_predecode
 xpredecode_high a2 a3 ph0 ph1 ph2 ph3 vddp 0 rowdec_predecode
-xrow15 pl3 ph3 rwl_en_l wwl_en_l float_en_l rwl15 wwl15 flt15 vddp 0 rowdec_row
+xrow15 pl3 ph3 rwl_en_l wwl_en_l float_en_l hold_l rwl15 wwl15 flt15 vddp 0 rowdec_row
+
+* decoder wire between the drawn blocks, not drawn yet: 40 um of metal 1 on each
+* predecode line, and along the slices on each enable
 cwire_rwl_en rwl_en_l 0 8f
 cwire_wwl_en wwl_en_l 0 8f
 cwire_float_en float_en_l 0 8f
+cwire_pl0 pl0 0 8f
+cwire_pl1 pl1 0 8f
+cwire_pl2 pl2 0 8f
+cwire_pl3 pl3 0 8f
+cwire_ph0 ph0 0 8f
+cwire_ph1 ph1 0 8f
+cwire_ph2 ph2 0 8f
+cwire_ph3 ph3 0 8f
 
 * rows 0 to 14 of the decoder, unselected: 3.2 fF a select input, and
 * 3.2, 6.3 and 4.5 fF on rwl_en, wwl_en and float_en for each row (tt; float_en

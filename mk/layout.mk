@@ -4,9 +4,10 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-plots
 
-BLOCKS := read_column write_driver
+BLOCKS := read_column write_driver rowdec_row rowdec_predecode level_down periphery_header
 
-layout: $(LAYOUT_DIR)/sram_array.gds $(LAYOUT_DIR)/bitcell10t.gds $(BLOCKS:%=$(LAYOUT_DIR)/%.gds) $(LAYOUT_DIR)/array_columns.gds
+layout: $(LAYOUT_DIR)/sram_array.gds $(LAYOUT_DIR)/bitcell10t.gds $(BLOCKS:%=$(LAYOUT_DIR)/%.gds) \
+        $(LAYOUT_DIR)/level_down_x2.gds $(LAYOUT_DIR)/level_down_x4.gds $(LAYOUT_DIR)/array_columns.gds
 
 # the script writes the lone cell after the array
 $(LAYOUT_DIR)/bitcell10t.gds: $(LAYOUT_DIR)/sram_array.gds
@@ -17,10 +18,14 @@ $(LAYOUT_DIR)/sram_array.gds: layout/sram_array.tcl layout/primitives.tcl circui
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	@test -s $@ -a -s $(LAYOUT_DIR)/bitcell10t.gds || { tail -20 $(LAYOUT_DIR)/magic.log; echo "no GDS written" >&2; exit 1; }
 
+# the level-down script writes its two stronger cells after the plain one
+$(LAYOUT_DIR)/level_down_x2.gds $(LAYOUT_DIR)/level_down_x4.gds: $(LAYOUT_DIR)/level_down.gds
+	@test -s $@ || { echo "no GDS written: $@" >&2; exit 1; }
+
 # periphery blocks, each drawn in a folder of its own at the pitch and pins of the array
 $(BLOCKS:%=$(LAYOUT_DIR)/%.gds): $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/primitives.tcl circuits/%.sp $(LAYOUT_DIR)/sram_array.gds
 	@mkdir -p $(@D)/$*
-	rm -f $@
+	rm -f $@ $(if $(filter level_down,$*),$(LAYOUT_DIR)/level_down_x2.gds $(LAYOUT_DIR)/level_down_x4.gds)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > $(LAYOUT_DIR)/$*/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*/magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(LAYOUT_DIR)/$*/magic.log; echo "no GDS written" >&2; exit 1; }
 

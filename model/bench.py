@@ -37,10 +37,13 @@ class BenchError(Exception):
 # netlist text
 
 
-def decoder_line(supply):
-    """The row decoder instance with all 48 row lines, on the given supply."""
+def decoder_line(supply, hold):
+    """The row decoder instance with all 48 row lines, on the given supply, with the wire estimate of the
+    macro rig on its predecode lines and enables."""
     lines = " ".join(f"{name}{row}" for name in ("rwl", "wwl", "flt") for row in range(16))
-    return f"xdecoder a0 a1 a2 a3 rwl_en wwl_en float_en {lines} {supply} 0 row_decoder"
+    wires = [f"cwire_{side}{index} xdecoder.{side}{index} 0 8f" for side in ("pl", "ph") for index in range(4)]
+    wires += [f"cwire_{enable} {enable} 0 8f" for enable in ("rwl_en", "wwl_en", "float_en")]
+    return "\n".join([f"xdecoder a0 a1 a2 a3 rwl_en wwl_en float_en {hold} {lines} {supply} 0 row_decoder", *wires])
 
 def subckts(text):
     """Name to text of every .subckt in a netlist."""
@@ -291,7 +294,7 @@ def path_deck(header, netlist, supply, vddh, rbl_wire, rwl_wire):
         "xld_precharge_b precharge_b_h precharge_b vdd 0 level_down_x2",
         "xld_latch_en latch_en_h latch_en vdd 0 level_down_x2",
         "xld_hold low_h hold vdd 0 level_down",
-        decoder_line("vdd"),
+        decoder_line("vdd", "hold"),
     ]
     # two columns under test, a lone zero and a lone one in row 0, and 14 more for the enable loads
     for column in ("zero", "one"):
@@ -410,7 +413,7 @@ def write_deck(header, netlist, supply, vddh, wires, access, name="write"):
         "xld_rwl_en low_h rwl_en vddp 0 level_down_x4",
         "xld_wwl_en wwl_en_h wwl_en vddp 0 level_down_x4",
         "xld_float_en float_en_h float_en vddp 0 level_down_x4",
-        decoder_line("vddp"),
+        decoder_line("vddp", "0"),
         f"xrow_header flt{row} vvdd vdd row_header",
         "rrbl rbl vdd 100k",
     ]
@@ -570,7 +573,7 @@ def finish_spice(directory, name, process, log, timeout):
 
 
 def with_extra(deck, netlist, extra):
-    """Kit buffer and level-downs that the sign-off netlist does not hold, after it."""
+    """Kit buffer, level-downs and decoder levels that the sign-off netlist does not hold, after it."""
     return deck.replace(f".include {netlist}", f".include {netlist}\n{extra}", 1)
 
 
@@ -838,7 +841,8 @@ def main():
         buffer = subckts(kit.read_text()).get("sky130_fd_sc_hd__buf_2")
         if buffer is None:
             raise BenchError(f"{kit}: no sky130_fd_sc_hd__buf_2")
-        extra = buffer + missing_subckts(ROOT / "circuits/level_down.sp", defined)
+        extra = buffer + "".join(missing_subckts(ROOT / f"circuits/{name}.sp", defined)
+                                 for name in ("level_down", "rowdec_predecode", "rowdec_row", "row_decoder"))
 
         # The transistor read runs while the block decks follow one another, so two cores at most.
         macro = start_spice(directory, "transistor_read", transistor_deck(header, netlist, extra))

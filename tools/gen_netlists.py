@@ -51,13 +51,8 @@ def macro_netlist():
     lines += ["", "* periphery supply", "xheader sleep_l vddp vdd vss periphery_header"]
 
     lines += ["", "* row decoder",
-              f"xdecoder a0 a1 a2 a3 rwl_en_l wwl_en_l float_en_l {bus('rwl', ROWS)} {bus('wwl', ROWS)} "
+              f"xdecoder a0 a1 a2 a3 rwl_en_l wwl_en_l float_en_l hold_l {bus('rwl', ROWS)} {bus('wwl', ROWS)} "
               f"{bus('flt', ROWS)} vddp vss row_decoder"]
-
-    lines += ["", "* row clamps"]
-    for row in range(ROWS):
-        for line in ("rwl", "wwl", "flt"):
-            lines.append(f"xclamp_{line}{row} hold_l {line}{row} vss sleep_clamp")
 
     lines += ["", "* columns"]
     for column in range(COLUMNS):
@@ -94,6 +89,11 @@ MACRO_INPUTS = [f"addr{index}" for index in range(4)] + [f"din{column}" for colu
     + CONTROLS + ["sleep", "hold"]
 
 
+# flat names of the row decoder's top-level lines in the macro
+DECODER_WIRES = ([f"xdecoder.{side}{index}" for side in ("pl", "ph") for index in range(4)]
+                 + ["rwl_en_l", "wwl_en_l", "float_en_l"])
+
+
 def macro_rig():
     """Sequencer, tile flops and kit 1.8 V buffers around the macro; the deck adds supply and driver model."""
     lines = ["* macro_rig: sequencer through d_cosim, kit 1.8 V buffers into the macro, output loads", HEADER,
@@ -119,13 +119,17 @@ def macro_rig():
               f"xmacro {' '.join(MACRO_INPUTS)} {bus('dout', COLUMNS)} vdd 0 sram16x16"]
     for column in range(COLUMNS):
         lines.append(f"cload{column} dout{column} 0 20f")
+    lines += ["", "* top-level wire of the row decoder, not drawn yet: 40 um of metal 1 on each predecode line",
+              "* and along the slices on each row enable"]
+    for line in DECODER_WIRES:
+        lines.append(f"cwire_{line.split('.')[-1]} xmacro.{line} 0 8f")
     return "\n".join(lines) + "\n"
 
 
 # whole-macro decks: title, whether the deck brings the periphery itself, supply source and run length
 # Each run ends 55 ns after the driver's done, which falls at the same time at every corner because the
 # sequence is counted in clock periods.
-PERIPHERY = ["level_down", "periphery_header", "row_decoder", "sleep_clamp", "write_driver", "read_column"]
+PERIPHERY = ["level_down", "periphery_header", "rowdec_predecode", "rowdec_row", "write_driver", "read_column"]
 MACRO_DECKS = {
     "function": ("sram16x16 function: every row written with its own word, every row read back", False,
                  ["vsupply supply 0 {vdd}"], "16.9u"),
@@ -157,7 +161,9 @@ def macro_deck(name):
     lines = [f"* {title}", HEADER.rstrip("\n"), ".include $ROOT/circuits/sram_array.sp"]
     if with_periphery:
         lines += [f".include $ROOT/circuits/{cell}.sp" for cell in PERIPHERY]
-    lines += [".include $ROOT/circuits/sram16x16.sp", ".include $ROOT/benches/macro_rig.inc",
+    # levels above the leaves, which no configuration lists
+    lines += [".include $ROOT/circuits/row_decoder.sp", ".include $ROOT/circuits/sram16x16.sp",
+              ".include $ROOT/benches/macro_rig.inc",
               f'.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/{name}.vvp"] delay=20p',
               "", *supply, "rsupply supply vdd 10", "",
               "* Looser absolute tolerances and a 20 ns step limit take a third of the Newton iterations",
