@@ -200,3 +200,20 @@ proc array_columns {gds} {
     }
     return [dict create pitch [expr {($x(rbl0) + $x(rbl1)) / 2.0}] wbl $x(wbl0) wblb $x(wblb0) rbl $x(rbl0)]
 }
+
+# Row pitch, left edge and the heights of row 0's wwl, rwl and flt pins, read from the drawn array.
+# Odd rows are mirrored, so the pitch is the mean of the heights of wwl0 and wwl1.
+proc array_rows {gds} {
+    units microns
+    gds read $gds
+    load sram_array
+    box values 0 0 0 0
+    foreach name {wwl0 wwl1 rwl0 flt0} {
+        findlabel $name
+        lassign [box values] x0 y0 x1 y1
+        set y($name) [expr {($y0 + $y1) / 2.0}]
+        set x($name) $x0
+    }
+    return [dict create pitch [expr {($y(wwl0) + $y(wwl1)) / 2.0}] left $x(wwl0) \
+                wwl $y(wwl0) rwl $y(rwl0) flt $y(flt0)]
+}

@@ -358,9 +358,11 @@ proc draw_array {} {
             pin m2 $name$row $left [expr {$y - $signal_line / 2.0}] [expr {$left + 0.4}] [expr {$y + $signal_line / 2.0}] [incr index]
         }
     }
+    # flt runs in met1 from the gate contact to the left edge, where the decoder's row slice abuts
     for {set row 0} {$row < $rows} {incr row} {
         set y [row_y $row $header(y)]
-        pin m1 flt$row [expr {$header(gate) - $pad}] [expr {$y - $pad}] [expr {$header(gate) + $pad}] [expr {$y + $pad}] [incr index]
+        rect m1 $left [expr {$y - $pad}] $header(gate) [expr {$y + $pad}]
+        pin m1 flt$row $left [expr {$y - $pad}] [expr {$left + 0.4}] [expr {$y + $pad}] [incr index]
     }
     set half [expr {$header(strap_width) / 2.0}]
     foreach name {vdd vss} {
