@@ -6,19 +6,26 @@ source [file join $root layout primitives.tcl]
 set cells {level_down level_down_x2 level_down_x4}
 work_folder [file join $root build layout level_down]
 
-# device sizes, each subcircuit read apart since the three use the same instance names; Magic leaves a batch script on an error with status 0, hence the catch
+# device sizes; the three subcircuits use the same instance names, so each is read from a file
+# of its own. Magic leaves a batch script on an error with status 0, hence the catch.
 if {[catch {
-    set schematic [file join $root circuits level_down.sp]
-    set handle [open $schematic]
-    set text [read $handle]
+    set handle [open [file join $root circuits level_down.sp]]
+    set lines [split [read $handle] "\n"]
     close $handle
     foreach cell $cells {
-        if {![regexp "\\.subckt $cell \[^\n\]*\n(.*?)\\.ends $cell" $text -> body]} {
-            error "no subcircuit $cell in level_down.sp"
-        }
         set part [file join [pwd] $cell.sp]
         set handle [open $part w]
-        puts $handle $body
+        set inside 0
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            if {[lrange $words 0 1] eq [list .subckt $cell]} {
+                set inside 1
+            } elseif {[lrange $words 0 1] eq [list .ends $cell]} {
+                set inside 0
+            } elseif {$inside} {
+                puts $handle $line
+            }
+        }
         close $handle
         foreach name {n1 p1 n2 p2} {
             set size($cell,$name) [schematic_device $part x$name]
