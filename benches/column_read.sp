@@ -70,6 +70,20 @@ cload_ph1 ph1 0 32f
 cload_ph2 ph2 0 32f
 cload_ph3 ph3 0 32f
 
+* and their wire in the drawn slices, from the extracted rowdec_row: 1.44, 1.63 and 1.42 fF
+* a slice on rwl_en, wwl_en and float_en, 0.98 fF on plow and 1.46 fF on phigh
+cslices_rwl_en rwl_en 0 20.2f
+cslices_wwl_en wwl_en 0 22.8f
+cslices_float_en float_en 0 19.9f
+cslices_pl0 pl0 0 2.9f
+cslices_pl1 pl1 0 2.9f
+cslices_pl2 pl2 0 3.9f
+cslices_pl3 pl3 0 3.9f
+cslices_ph0 ph0 0 2.9f
+cslices_ph1 ph1 0 5.8f
+cslices_ph2 ph2 0 5.8f
+cslices_ph3 ph3 0 5.8f
+
 * columns under test
 * dout carries the tile's input and its route from the macro's pin, 20 fF, beyond the drawn columns.
 xwrite_one vdd wbl_one wblb_one dout_one vdd 0 write_driver

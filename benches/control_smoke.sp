@@ -157,7 +157,7 @@ xdecoder addr0 addr1 addr2 addr3 rwl_en wwl_en float_en hold
 + vddp 0 row_decoder
 
 * decoder wire between the drawn blocks, not drawn yet: 40 um of metal 1 on each
-* predecode line, and along the slices on each enable
+* predecode line, and the route of each enable from the level-downs to the slices
 cwire_pl0 xdecoder.pl0 0 8f
 cwire_pl1 xdecoder.pl1 0 8f
 cwire_pl2 xdecoder.pl2 0 8f

@@ -44,7 +44,7 @@ xpredecode_high a2 a3 ph0 ph1 ph2 ph3 vddp 0 rowdec_predecode
 xrow15 pl3 ph3 rwl_en_l wwl_en_l float_en_l hold_l rwl15 wwl15 flt15 vddp 0 rowdec_row
 
 * decoder wire between the drawn blocks, not drawn yet: 40 um of metal 1 on each
-* predecode line, and along the slices on each enable
+* predecode line, and the route of each enable from the level-downs to the slices
 cwire_rwl_en rwl_en_l 0 8f
 cwire_wwl_en wwl_en_l 0 8f
 cwire_float_en float_en_l 0 8f
@@ -71,6 +71,20 @@ cgate_ph0 ph0 0 13f
 cgate_ph1 ph1 0 13f
 cgate_ph2 ph2 0 13f
 cgate_ph3 ph3 0 10f
+
+* wire of rows 0 to 14 in their drawn slices, from the extracted rowdec_row: 1.44, 1.63
+* and 1.42 fF a slice on rwl_en, wwl_en and float_en, 0.98 fF on plow and 1.46 fF on phigh
+cslices_rwl_en rwl_en_l 0 21.6f
+cslices_wwl_en wwl_en_l 0 24.5f
+cslices_float_en float_en_l 0 21.3f
+cslices_pl0 pl0 0 3.9f
+cslices_pl1 pl1 0 3.9f
+cslices_pl2 pl2 0 3.9f
+cslices_pl3 pl3 0 2.9f
+cslices_ph0 ph0 0 5.8f
+cslices_ph1 ph1 0 5.8f
+cslices_ph2 ph2 0 5.8f
+cslices_ph3 ph3 0 4.4f
 
 * data
 xld_din0 din0 d0 vddp 0 level_down

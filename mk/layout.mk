@@ -35,11 +35,23 @@ $(LAYOUT_DIR)/array_columns.gds: tools/stack_columns.py $(LAYOUT_DIR)/sram_array
 	klayout -zz -r $< -rd folder=$(LAYOUT_DIR) -rd out=$@
 	@test -s $@ || { echo "no GDS written" >&2; exit 1; }
 
-# figures in doc/, from the GDS just built; the column figure shows column 0 under rows 0 and 1
+# figures in doc/, from the GDS just built; the column figure shows column 0 under rows 0 and 1, the row
+# figure the slices of rows 0 and 1 at the array's left edge
 COLUMN_WINDOW := -0.4,-13.0,10.4,9.3
-layout-plots: $(LAYOUT_DIR)/sram_array.gds $(LAYOUT_DIR)/array_columns.gds tools/plot_layout.py
+ROW_WINDOW := -55.0,-0.4,-17.5,9.4
+layout-plots: $(LAYOUT_DIR)/sram_array.gds layout tools/plot_layout.py
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=bitcell10t -rd out=doc/bitcell10t_layout.png -rd width=900
 	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd cell=sram_array -rd out=doc/sram_array_layout.png -rd width=1200 \
 	  -rd texts=0 -rd layers=64/20,65/20,65/44,66/20,68/20
 	klayout -zz -r tools/plot_layout.py -rd gds=$(LAYOUT_DIR)/array_columns.gds -rd cell=array_columns \
 	  -rd out=doc/column_layout.png -rd width=600 -rd window=$(COLUMN_WINDOW)
+	klayout -zz -r tools/plot_layout.py -rd gds=$(LAYOUT_DIR)/array_columns.gds -rd cell=array_columns \
+	  -rd out=doc/rowdec_row_layout.png -rd width=900 -rd window=$(ROW_WINDOW)
+	klayout -zz -r tools/plot_layout.py -rd gds=$(LAYOUT_DIR)/rowdec_predecode.gds -rd cell=rowdec_predecode \
+	  -rd out=doc/rowdec_predecode_layout.png -rd width=600
+	for cell in level_down level_down_x2 level_down_x4; do \
+	  klayout -zz -r tools/plot_layout.py -rd gds=$(LAYOUT_DIR)/$$cell.gds -rd cell=$$cell \
+	    -rd out=doc/$${cell}_layout.png -rd width=300 || exit 1; \
+	done
+	klayout -zz -r tools/plot_layout.py -rd gds=$(LAYOUT_DIR)/periphery_header.gds -rd cell=periphery_header \
+	  -rd out=doc/periphery_header_layout.png -rd width=300 -rd texts=0

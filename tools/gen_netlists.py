@@ -120,7 +120,7 @@ def macro_rig():
     for column in range(COLUMNS):
         lines.append(f"cload{column} dout{column} 0 20f")
     lines += ["", "* top-level wire of the row decoder, not drawn yet: 40 um of metal 1 on each predecode line",
-              "* and along the slices on each row enable"]
+              "* and the route of each row enable from the level-downs to the slices"]
     for line in DECODER_WIRES:
         lines.append(f"cwire_{line.split('.')[-1]} xmacro.{line} 0 8f")
     return "\n".join(lines) + "\n"
