@@ -1,5 +1,6 @@
 * sram16x16 retention current, asleep at the retention supply
 .include $ROOT/circuits/sram_array.sp
+.include $ROOT/circuits/row_decoder.sp
 .include $ROOT/circuits/sram16x16.sp
 .include $ROOT/benches/retention_state.inc
 

@@ -190,3 +190,39 @@ signoff/sram16x16.toml``.
      - the entry on column_lone_zero stays as a listed miss in signoff/pending; a second entry holds the same
        patch to the read time (412.5 ns against 200 ns in its own run)
      - the faults check (spec:column_read_slowest, entry read_buffer_standard_vt_slow)
+   * - The array's flt pins sat on the row-header gate contacts, 0.6 um inside the array, where an abutting row
+       slice could not reach them; and the slice's n-well (vddp) would have met the header well (vdd)
+     - major
+     - a met1 strip takes each flt to the array's left edge; the slice keeps its well 1.27 um from its right edge
+       and puts its three sleep clamps, NMOS only, in that margin
+     - drc and lvs of the sram_array and row_decoder configurations, and the sixteen slices stacked at the array's
+       edge, checked by hand with the kit's KLayout deck and Magic at commit fc03007
+   * - row_decoder.sp carried eleven ideal wire capacitors and no sleep clamps, so its leaves could not be drawn or
+       matched
+     - major
+     - rowdec_row holds its three clamps with hold as a port; the predecode and enable wire between the blocks
+       is an estimate in the benches until the top cell draws it, and each bench with one slice carries the drawn
+       slices' extracted wire for the others
+     - lvs of the row_decoder configuration; write_far, column_read and control_smoke
+   * - A level-down with its n-well at the top edge would sit 0.2 um below the write driver's well, against the
+       1.27 um that two separate wells need
+     - minor
+     - the level-downs keep their NMOS row on top, 0.55 um from the driver's well
+     - the kit's KLayout deck and Magic on level-downs under write drivers, mirrored, run by hand on the
+       predecode_leveldown branch
+   * - The header's 15 um switch fingers had an n-tap at one end only, 15.1 um from their far ends (LU.3 in Magic;
+       the KLayout deck does not check it)
+     - minor
+     - an n-tap rings the switch on three sides
+     - drc of the periphery_header configuration
+   * - The header's extraction counts the plates' met4-over-met3 overlap on top of the MIM devices (309.5 fF from
+       vddp to vss), so header_wake at ss_cold reads 224.2 ns against 211.2 ns on the schematic
+     - note
+     - kept, since it errs on the slow side; the wake has 1,276 ns to the locked 1,500 ns and 401 ns to the
+       625 ns of the wake's ten hold phases
+     - periphery_wake (rows header_wake and periphery_wake_time)
+   * - The retention deck instantiated the macro without including row_decoder.sp, which no configuration lists
+       once the decoder's leaves are the listed cells, so ngspice stopped on an unknown subcircuit
+     - minor
+     - every deck that instantiates the macro includes the decoder's level
+     - retention (rows retention_current and retention_hot)

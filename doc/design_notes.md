@@ -518,6 +518,47 @@ and a second entry of the same patch on column_read_slowest fails it at 412.5 ns
 signoff/sram16x16.toml --only faults` at that commit plus the new entry). The same run failed control_smoke
 on every corner, because its deck still had the old ports of read_column and write_driver.
 
+**Row slice against the array's well.** The slice's n-well is on vddp and the array's row-header well on vdd, so
+the two must stand 1.27 um apart. The slice's right 1.27 um therefore has no well, and the three sleep clamps, NMOS
+only, fill it. The array's flt pins sat on the header gate contacts, 0.6 um inside the array, where no abutting
+block could reach them; a met1 strip now takes each to the array's left edge, and sram_array passes DRC and LVS
+with it.
+
+**Notches in the row slice.** The first slice had li1 and met1 notches under the minimum width: the generator's
+gate contact pad in li1 is only as tall as the gate length, so a 0.17 um extension beside it left a step (li.3), a
+0.23 um output line between two 0.32 um pads left 0.045 um gaps (m1.2), and the wwl NAND's 4 um NMOS put its
+output li1 under the gate contact of the PMOS above. Extensions now take the gate length, output lines are 0.32 um
+wide, and the NAND output is one column over the NMOS that ends where the bar under the PMOS drains starts. A via
+at the start of the wwl line had no met2 pad (m2.5), and a tap contact sat 0.115 um from the tap's end (licon.7,
+the same case as in the write driver).
+
+**Pin cut to a sliver.** Where the slice's vddp pin box covered the via onto its rail, Magic wrote the pin as a
+0.03 um sliver. The pin now stops short of the via.
+
+**vddp split in the predecoder.** The predecoder's two vddp met2 lines first met only through the n-well, and LVS
+put ten PMOS sources on a net of their own. Each address inverter's PMOS source is now strapped to both lines in
+met1, and the two vss lines are strapped too, which LVS had accepted only through the substrate taps. The first
+strap's via stood 0.04 um from the n-tap's via (via.2), so the tap vias now sit at the straps' x.
+
+**Level-down instance names.** The three level-down subcircuits share one file and the instance names xn1, xp1,
+xn2 and xp2, and the layout's schematic reader returns the first match in a file. layout/level_down.tcl therefore
+reads each subcircuit's own lines before taking its sizes.
+
+**Level-down well under the write driver.** A level-down with its n-well at its top edge would stand 0.2 um below
+the write driver's well, against a spacing of 1.27 um, since the two wells do not merge across that gap. The
+level-downs keep their NMOS row on top instead, 0.55 um from the driver's well.
+
+**Header fingers far from their tap.** With an n-tap along one end only, the far ends of the 15 um switch fingers
+lay 15.1 um from it, and Magic flagged 21 of them (LU.3, which the KLayout deck does not check). The n-tap now rings
+the switch on three sides.
+
+**Header wake with the drawn header.** header_wake at ss_cold went from 211.2 ns on the schematic to 224.2 ns
+extracted (`signoff sim signoff/periphery_header.toml periphery_wake --corner ss_cold`, with --schematic at commit
+90f4190 and with the drawn header at commit 366d0c1), 6.2% slower. The extraction puts 309.5 fF between vddp and vss and 58.1 fF on the
+switch gate. Most of the first is Magic counting the met4-over-met3 overlap of the plates (about 84 aF/um2 over
+2,600 um2) on top of the MIM devices themselves, so the vddp capacitance it simulates is about 5.7% above the 5.4 pF
+drawn, which accounts for the slower wake. We keep the extraction as it is, since it errs on the slow side.
+
 ## Range crossings
 
 `make crossings` runs each block's shortest bench once, without mismatch, where the ranges of the specification meet

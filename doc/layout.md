@@ -52,7 +52,7 @@ when r is even. The array with headers and straps is 179.6 by 72.9 um (13,097 um
 |---|---|---|
 | wbl0..15, wblb0..15, rbl0..15 | met1 | bottom end of each column |
 | rwl0..15, wwl0..15 | met2 | left end of each row |
-| flt0..15 | met1 | gate contact of each row header |
+| flt0..15 | met1 | left end of each row, a strip to the gate contact of its row header |
 | vdd, vss | met1 | bottom end of each strap |
 
 ![sram_array](sram_array_layout.png)
@@ -136,6 +136,97 @@ write_driver, so layout/primitives.tcl limits the search path to our own folder.
 wbl and wblb pass through read_column, and dout through write_driver, as ports of both schematics, so LVS holds the
 routes and the extraction carries them into every bench.
 
+## Row periphery
+
+Left of the array each row has a rowdec_row slice, drawn by layout/rowdec_row.tcl at the array's row pitch (the
+script reads it from the array's GDS) and mirrored on odd rows as the array is. The slice's right edge meets the
+array's left edge, where rwl and wwl arrive on met2 and flt on met1 at the heights of the array's pins. The slice
+holds the row select (a NAND2 of its two predecode lines and an inverter), a NAND2 and an inverter for each of rwl,
+flt and wwl, in that order from left to right, and the row's three sleep clamps. The NMOS sit in two rows over a
+p-tap on the bottom edge and the PMOS in two rows under an n-tap on the top edge, so that mirrored slices share
+their taps, their n-well and their supply rails, as the array's rows do. Each inverter is drawn as two fingers
+with its output strip between them.
+
+The slice's n-well is on vddp and the array's on vdd, so the right 1.27 um of the slice has no n-well. The three
+clamps, which are NMOS only, sit in that margin. vddp, vss, rwl_en, wwl_en, float_en and hold run on met1 from the
+bottom edge to the top edge, so that the sixteen slices join them with no wire of their own. plow and phigh are
+met2 pins on the left edge, where the eight predecode lines of the top cell will reach them. The slice is 34.455 by
+4.52 um, and the sixteen slices form a column 34.455 um wide beside the array. tools/stack_columns.py places them
+there for the figure below and for the area.
+
+The two predecoders, rowdec_predecode, are drawn by layout/rowdec_predecode.tcl. No pitch binds them, since they
+sit below the column of slices. From the top down, each holds its output NMOS, the output PMOS, the NAND PMOS and
+the NAND NMOS, the two middle bands in one n-well. The two address inverters come first, then the four decode
+slices at a 3.5 um pitch. The inputs x0 and x1 leave on met1 at the bottom edge, and the outputs p0 to p3 at the top
+edge, where the predecode lines start. The block is 18.12 by 9.015 um.
+
+![Row slices of rows 0 and 1 at the array's left edge](rowdec_row_layout.png)
+
+![rowdec_predecode](rowdec_predecode_layout.png)
+
+## Level-downs
+
+layout/level_down.tcl draws the three level-down cells, level_down, level_down_x2 and level_down_x4, and writes
+each to a GDS of its own. The three are 7.2 um wide and differ only in height (3.11, 4.39 and 6.95 um), because
+the output devices of the stronger cells are 2 um fingers stacked on shared strips. Each cell has its NMOS row on
+top and its PMOS row below, in an n-well over the full width. The input stage is on the left, with in leaving at
+the bottom edge, which faces the 1.8 V domain. The output devices are on the right, with out leaving at the top
+edge at x = 6.4 um. vsup and vss run on met2 over the full width, so cells placed side by side in a strip join
+them.
+
+Each din has its own level-down under its write driver, so the plain cell keeps to the column. Its out pin lies
+under the write driver's din pin, and it stops 0.4 um short of the dout wire at x = 7.6 um, which runs beside it
+to the macro's edge. The write driver's n-well ends 0.2 um above its bottom edge, too close for a second well, so
+the level-down keeps its NMOS row on top, 0.55 um from that well. In the strip, the cells on vdd (sleep and hold)
+and those on vddp must stand 1.27 um apart, with their vsup lines broken between them, because each cell's well
+and vsup line run the full width.
+
+| cell | level-down of | size | devices |
+|---|---|---|---|
+| level_down | addr, din, sleep, hold | 7.2 by 3.11 um | 4 |
+| level_down_x2 | precharge_b, latch_en | 7.2 by 4.39 um | 4, output in two fingers |
+| level_down_x4 | rwl_en, wwl_en, float_en | 7.2 by 6.95 um | 4, output in four fingers |
+
+![level_down](level_down_layout.png) ![level_down_x2](level_down_x2_layout.png)
+![level_down_x4](level_down_x4_layout.png)
+
+## Periphery header
+
+layout/periphery_header.tcl draws the header as a column of its own, 31.86 by 96.4 um, for the left edge of the
+macro. The three 30 by 30 um MIM plates of the vddp decoupling are stacked up the column on met3 and met4, and the
+devices under them stop at met2. The twenty 15/1 um switch fingers are stacked at a 1.29 um pitch, sharing their
+source and drain strips, with their gate contacts down the left joined by a met1 gate line. An n-tap rings the
+switch on the other three sides, since with a tap along one end only the far end of each finger lay 15.1 um from
+it. The gate driver sits in a 7 um band under the switch. The devices fill only the lower 36 um of the block.
+
+Each source and drain strip has a full-length row of contacts under a 0.5 um met1 strip, and these join four met2
+stripes of 3.3 um, two on vdd and two on vddp in turn. Below the switch the vdd stripes meet a spine that feeds the
+4 um vdd strap to the bottom edge, and above it the vddp stripes meet a 2 um spine that feeds the vddp strap on the
+right edge. The plates are turned so that their bottom-plate contacts (vss) run along the left edge over the met2
+vss strap, and the top plates reach vddp through a met3 island 1.4 um above them, because other met3 must stay
+1.34 um from capm and the 1.2 um gaps between the plates leave no room for it. Whatever the top cell draws on met3
+next to the header must keep 1.14 um from its right edge and 0.54 um from its bottom edge for the same rule.
+
+![periphery_header, devices and met2 (the plates are left out)](periphery_header_layout.png)
+
+### Pins of the row periphery, level-downs and header
+
+| block | ports | layer | pin |
+|---|---|---|---|
+| rowdec_row | rwl, wwl | met2 | right edge, at the array's heights (1.27 and 0.395 um on row 0) |
+| rowdec_row | flt | met1 | right edge, at 3.61 um on row 0 |
+| rowdec_row | plow, phigh | met2 | left edge, at 1.52 and 0.835 um |
+| rowdec_row | vddp, rwl_en, float_en, wwl_en, vss, hold | met1 | full-height lines at x 0.3, 6.485, 12.75, 21.335, 29.975 and 33.36 um |
+| rowdec_predecode | x0, x1 | met1 | bottom edge, x 0.4 and 2.4 um |
+| rowdec_predecode | p0, p1, p2, p3 | met1 | top edge, x 6.875, 10.375, 13.875 and 17.375 um |
+| rowdec_predecode, level-downs | vddp or vsup, vss | met2 | full-width lines |
+| level-downs | in | met1 | bottom edge, x 0.4 um |
+| level-downs | out | met1 | top edge, x 6.4 um |
+| periphery_header | sleep | met1 | bottom edge, x 10.6 um |
+| periphery_header | vdd | met2 | bottom edge, a 4 um strap at x 13.0 to 17.0 um |
+| periphery_header | vss | met2 | a 1.4 um strap up the left edge |
+| periphery_header | vddp | met2 | a 2 um strap up the right edge |
+
 ## Checks
 
 `signoff run signoff/sram_array.toml --only drc,lvs,pex` finds no DRC error in the kit's KLayout deck or in Magic's
@@ -158,4 +249,13 @@ as schematic. The abutted columns are checked by hand on the output of tools/sta
 KLayout deck (sky130A_mr.drc, feol and beol) and Magic's full rules on the flattened cell. At commit 1c71998 KLayout
 finds nothing, and Magic finds only what it finds on the array alone with the same script, at the row headers. The
 first pass found the two cases of the read column above, on the mirrored edges.
+
+`signoff run signoff/row_decoder.toml`, `signoff run signoff/level_down.toml` and `signoff run
+signoff/periphery_header.toml` check the row slice and the predecoder, the three level-downs and the header in the
+same way, each with its locked rows on the write rig, column_read or periphery_wake, and the rest of the bench as
+schematic. The sixteen slices abutted at the array's left edge were checked by hand on the output of
+tools/stack_columns.py with the kit's KLayout deck (no marker; with the slices moved 0.3 um into the array it reports
+two nwell.2a, so the deck does see the abutment) and with Magic's full rules (only the markers that it also finds on
+the array alone, at the row headers). The level-downs were checked the same way beside their mirror images, in a
+strip and under the write driver, and the predecoder beside its mirror image, with nothing found.
 
