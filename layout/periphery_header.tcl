@@ -11,25 +11,6 @@ proc schematic_count {file prefix} {
     return [regexp -all -line -nocase "^${prefix}\\d+\\s" $text]
 }
 
-# model, width and length of one MIM of a schematic
-proc schematic_capacitor {file instance} {
-    set handle [open $file]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] ne $instance} {
-            continue
-        }
-        foreach word [lrange $words 4 end] {
-            lassign [split $word =] key value
-            set param([string tolower $key]) $value
-        }
-        return [list [lindex $words 3] $param(w) $param(l)]
-    }
-    error "no $instance in [file tail $file]"
-}
-
 # device sizes; Magic leaves a batch script on an error with status 0, hence the catch
 if {[catch {
     set schematic [file join $root circuits periphery_header.sp]
@@ -41,17 +22,17 @@ if {[catch {
     set plates [schematic_count $schematic xdecap_]
     set size(driver_n) [schematic_device $schematic xdriver_n0]
     set size(switch) [schematic_device $schematic xswitch_0]
-    set size(decap) [schematic_capacitor $schematic xdecap_0]
+    set size(decap) [schematic_device $schematic xdecap_0]
     foreach {name prefix count} [list driver_n xdriver_n $pulldowns switch xswitch_ $fingers decap xdecap_ $plates] {
         for {set index 1} {$index < $count} {incr index} {
-            set other [expr {$name eq "decap" ? [schematic_capacitor $schematic $prefix$index] \
+            set other [expr {$name eq "decap" ? [schematic_device $schematic $prefix$index] \
                                               : [schematic_device $schematic $prefix$index]}]
             if {$other ne $size($name)} {
                 error "$prefix$index of periphery_header differs from ${prefix}0, but the layout draws them alike"
             }
         }
     }
-    if {[lindex $size(decap) 0] ne "sky130_fd_pr__cap_mim_m3_1"} {
+    if {[lindex $size(decap) 0] ne "cap_mim_m3_1"} {
         error "xdecap_0 of periphery_header is [lindex $size(decap) 0], the layout draws cap_mim_m3_1"
     }
 } error]} {
@@ -60,42 +41,6 @@ if {[catch {
 }
 
 work_folder [file join $root build layout periphery_header]
-
-# Place a device of kind name with its gate contact at x_gate and its diffusion centre at height y
-proc put {name side x_gate y instance} {
-    global size dev
-    set shape [device {*}$size($name)]
-    set x [expr {$side eq "left" ? $x_gate + [get $shape contact] : $x_gate - [get $shape contact]}]
-    place $shape $side $x $y $instance
-    set dev($instance) [dict replace $shape x $x y $y side $side]
-}
-
-proc shape {name key} {
-    global size
-    return [get [device {*}$size($name)] $key]
-}
-
-proc at {name key} {
-    global dev
-    set d $dev($name)
-    set half [expr {[get $d w] / 2.0}]
-    switch $key {
-        left   { return [expr {[get $d x] - $half}] }
-        right  { return [expr {[get $d x] + $half}] }
-        top    { return [expr {[get $d y] + [get $d strip]}] }
-        bottom { return [expr {[get $d y] - [get $d strip]}] }
-        gate   { return [expr {[get $d side] eq "left" ? [get $d x] - [get $d contact] : [get $d x] + [get $d contact]}] }
-        default { return [get $d $key] }
-    }
-}
-
-proc hline {layer x0 x1 y width} {
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-proc vline {layer x y0 y1 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
 
 # A row of mcon along a source or drain strip
 proc contacts {x0 x1 y} {

@@ -3,7 +3,7 @@
 # (magic::gencell_makecell); none of them draws or wires a block. Each block script sources this file,
 # sets its own rules where they differ and draws its block itself.
 
-# Kind, width and length of one device of a schematic. The drawing takes its sizes from the
+# Kind, width and length of one device of a schematic, a transistor or a capacitor. The drawing takes its sizes from the
 # schematics that LVS holds it to, so a resized device needs no edit here.
 proc schematic_device {file instance} {
     set handle [open $file]
@@ -14,7 +14,8 @@ proc schematic_device {file instance} {
         if {[string tolower [lindex $words 0]] ne $instance} {
             continue
         }
-        foreach word [lrange $words 6 end] {
+        set model [lsearch -inline -glob $words sky130_fd_pr__*]
+        foreach word [lrange $words [expr {[lsearch -exact $words $model] + 1}] end] {
             lassign [split $word =] key value
             set param([string tolower $key]) $value
         }
@@ -23,7 +24,7 @@ proc schematic_device {file instance} {
                 error "$instance of [file tail $file] has $key=$param($key), which is not drawn"
             }
         }
-        return [list [string map {sky130_fd_pr__ ""} [lindex $words 5]] $param(w) $param(l)]
+        return [list [string map {sky130_fd_pr__ ""} $model] $param(w) $param(l)]
     }
     error "no $instance in [file tail $file]"
 }
@@ -173,6 +174,49 @@ proc place {shape side x y name} {
 
 proc get {shape key} {
     return [dict get $shape $key]
+}
+
+# Shape of a device of the global size array, before it is placed
+proc shape {name key} {
+    global size
+    return [get [device {*}$size($name)] $key]
+}
+
+# Place a device of the global size array with its gate contact at x_gate (side left or right of
+# the diffusion) and its diffusion centre at height y, and return the centre's x. dev() keeps the
+# placed shape under the instance's name for at.
+proc put {name side x_gate y {instance ""}} {
+    global size dev
+    if {$instance eq ""} {
+        set instance $name
+    }
+    set shape [device {*}$size($name)]
+    set x [expr {$side eq "left" ? $x_gate + [get $shape contact] : $x_gate - [get $shape contact]}]
+    place $shape $side $x $y $instance
+    set dev($instance) [dict replace $shape x $x y $y side $side]
+    return $x
+}
+
+proc at {name key} {
+    global dev
+    set d $dev($name)
+    set half [expr {[get $d w] / 2.0}]
+    switch $key {
+        left   { return [expr {[get $d x] - $half}] }
+        right  { return [expr {[get $d x] + $half}] }
+        top    { return [expr {[get $d y] + [get $d strip]}] }
+        bottom { return [expr {[get $d y] - [get $d strip]}] }
+        gate   { return [expr {[get $d side] eq "left" ? [get $d x] - [get $d contact] : [get $d x] + [get $d contact]}] }
+        default { return [get $d $key] }
+    }
+}
+
+proc hline {layer x0 x1 y width} {
+    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
+}
+
+proc vline {layer x y0 y1 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
 }
 
 proc up {value {step 0.01}} {

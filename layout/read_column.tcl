@@ -24,44 +24,6 @@ if {[catch {
 
 work_folder [file join $root build layout read_column]
 
-# Place a device with its gate contact at x_gate (side left or right of the diffusion) and its
-# diffusion centre at height y; dev() keeps the shape for the wiring below.
-proc put {name side x_gate y} {
-    global size dev
-    set shape [device {*}$size($name)]
-    set x [expr {$side eq "left" ? $x_gate + [get $shape contact] : $x_gate - [get $shape contact]}]
-    place $shape $side $x $y $name
-    set dev($name) [dict replace $shape x $x y $y side $side]
-}
-
-# shape of a device before it is placed
-proc shape {name key} {
-    global size
-    return [get [device {*}$size($name)] $key]
-}
-
-proc at {name key} {
-    global dev
-    set d $dev($name)
-    set half [expr {[get $d w] / 2.0}]
-    switch $key {
-        left   { return [expr {[get $d x] - $half}] }
-        right  { return [expr {[get $d x] + $half}] }
-        top    { return [expr {[get $d y] + [get $d strip]}] }
-        bottom { return [expr {[get $d y] - [get $d strip]}] }
-        gate   { return [expr {[get $d side] eq "left" ? [get $d x] - [get $d contact] : [get $d x] + [get $d contact]}] }
-        default { return [get $d $key] }
-    }
-}
-
-proc hline {layer x0 x1 y width} {
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-proc vline {layer x y0 y1 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
-
 proc draw {} {
     global columns size bitline_width signal_line supply_line
     set pitch [dict get $columns pitch]

@@ -35,28 +35,6 @@ if {[catch {
 
 work_folder [file join $root build layout rowdec_predecode]
 
-proc shape {name key} {
-    global size
-    return [get [device {*}$size($name)] $key]
-}
-
-# Place a device by its gate contact, on the left or right of its diffusion.
-proc put {name side x_gate y label} {
-    global size
-    set shape [device {*}$size($name)]
-    set x [expr {$side eq "left" ? $x_gate + [get $shape contact] : $x_gate - [get $shape contact]}]
-    place $shape $side $x $y $label
-    return $x
-}
-
-proc hline {layer x0 x1 y width} {
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-proc vline {layer x y0 y1 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
-
 # The block has four bands from the top edge down: the output NMOS, the output PMOS, the NAND
 # PMOS and the NAND NMOS, with the n-well across the two middle bands. Two inverter columns on
 # the left take the address in, and four decode slices follow, each a NAND gate under its

@@ -45,14 +45,6 @@ proc get_size {name key} {
     return [get $shape($name) $key]
 }
 
-proc hline {layer x0 x1 y width} {
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-proc vline {layer x y0 y1 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
-
 # li strip of a device, from the diffusion's centre cx out to x
 proc strip_to {name cx y x} {
     set half [get_size $name li_half]
