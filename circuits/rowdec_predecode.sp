@@ -6,10 +6,13 @@
 .subckt rowdec_predecode x0 x1 p0 p1 p2 p3 vddp vss
 
 * address inverses, four NAND gates each
-xinvert0_n x0b x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvert0_p x0b x0 vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinvert1_n x1b x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvert1_p x1b x1 vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The decode settles after rwl_en rises, so its delay is read time. Each inverse drives two NAND
+* inputs and about 6 fF of address line, and at 1/0.84 um it put 4.7 ns on the 11 to 00 decode
+* at ss_cold, against 1.8 ns at this size.
+xinvert0_n x0b x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvert0_p x0b x0 vddp vddp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvert1_n x1b x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvert1_p x1b x1 vddp vddp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * decode NAND gates, x0 side next to the output
 * The series NMOS are twice the inverter width, so that the pull-down matches one inverter's.

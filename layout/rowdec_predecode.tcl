@@ -46,8 +46,8 @@ proc draw {} {
     set half [shape nand_n half_len]
     set step [expr {2 * $strip}]
     set pitch 3.5
-    set x_invert {0.4 2.4}
-    set x_slice0 4.4
+    set x_invert {0.4 3.6}
+    set x_slice0 6.8
 
     # rows
     set y_drive_n [expr {-0.35 - $half}]
@@ -61,14 +61,19 @@ proc draw {} {
     set y_gap_drive [expr {($y_drive_n + $y_drive_p) / 2.0}]
     set y_gap_nand [expr {($y_nand_pa + $y_nand_na) / 2.0}]
 
-    # met2 lines; the address lines follow in the order x0, x0b, x1, x1b
+    # met2 lines
+    # The address lines lie 1 um apart, true lines first, because the decode settles after rwl_en
+    # rises. At 0.5 um in the order x0, x0b, x1, x1b, each line coupled 2 fF to a neighbour that
+    # moves the other way on a 00 to 11 change of the address, and the read of row 0 after row 15
+    # took 11 ns longer at ss_cold.
     set y_vss_top [expr {$y_drive_n + $strip}]
     set y_vddp_top [expr {$y_drive_p - $strip}]
     set y_vddp_nand [expr {$y_nand_pb - $strip}]
     set y_vss_bottom [expr {$y_nand_nb - $strip}]
     set index 0
-    foreach name {x0 x0b x1 x1b} {
-        set y_bus($name) [expr {$y_vss_bottom - 0.5 * [incr index]}]
+    foreach name {x0 x1 x0b x1b} {
+        set y_bus($name) [expr {$y_vss_bottom - 0.5 - 1.0 * $index}]
+        incr index
     }
     set bottom [grid [expr {$y_bus(x1b) - 0.5}]]
 
@@ -106,7 +111,7 @@ proc draw {} {
 
     # taps over the inverter columns
     set x0 [lindex $x_invert 0]
-    set x1 [expr {[lindex $x_invert 1] + 1.2}]
+    set x1 [expr {[lindex $x_invert 1] + 2.4}]
     foreach {kind y} [list p $y_vss_top n $y_vddp_top] {
         set contacts {}
         for {set x [expr {$x0 + 0.25}]} {$x < $x1 - 0.2} {set x [expr {$x + 0.5}]} {
@@ -185,7 +190,15 @@ proc draw {} {
             stack $x $y_vss_bottom $y_vss_bottom
         }
     }
-    set width [grid [expr {$x_drive + [shape drive_p contact] + [shape drive_p w] / 2.0 + 0.4}]]
+    set width [grid [expr {$x_drive + [shape drive_p contact] + [shape drive_p w] / 2.0 + 1.3}]]
+
+    # p-taps at the right end too, since the last slice's NMOS lie over 15 um from those of the inverters
+    set x_tap [expr {$width - 0.55}]
+    foreach y [list $y_vss_top $y_vss_bottom] {
+        tap p [expr {$x_tap - 0.25}] [expr {$y - 0.145}] [expr {$x_tap + 0.25}] [expr {$y + 0.145}] [list $x_tap $y]
+        rect li [expr {$x_tap - 0.085}] [expr {$y - 0.165}] [expr {$x_tap + 0.085}] [expr {$y + 0.165}]
+        stack $x_tap $y $y
+    }
 
     # well and met2 lines
     rect nwell 0 $nwell_bottom $width $nwell_top

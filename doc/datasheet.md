@@ -153,7 +153,7 @@ notes under Bitcell.
 ### Area
 
 Every leaf block is drawn. The table gives each block's drawn size, from the GDS that `make layout` writes at commit
-366d0c1, and the area of all its copies in the macro. The array includes its row headers and supply straps.
+PLACEHOLDER_COMMIT, and the area of all its copies in the macro. The array includes its row headers and supply straps.
 
 | block | size | copies | area |
 |---|---|---|---|
@@ -161,14 +161,14 @@ Every leaf block is drawn. The table gives each block's drawn size, from the GDS
 | read_column | 9.96 by 8.26 um | 16 | 1,316 um2 |
 | write_driver | 9.96 by 4.39 um | 16 | 700 um2 |
 | rowdec_row | 34.455 by 4.52 um | 16 | 2,492 um2 |
-| rowdec_predecode | 18.12 by 9.015 um | 2 | 327 um2 |
+| rowdec_predecode | 21.42 by 10.515 um | 2 | 450 um2 |
 | level_down | 7.2 by 3.11 um | 22 | 493 um2 |
 | level_down_x2 | 7.2 by 4.39 um | 2 | 63 um2 |
 | level_down_x4 | 7.2 by 6.95 um | 3 | 150 um2 |
 | periphery_header | 31.86 by 96.4 um | 1 | 3,071 um2 |
-| all blocks | | | 21,709 um2 |
+| all blocks | | | 21,833 um2 |
 
-The blocks together take 1.66 times the array alone, or 84.8 um2 a bit against 51.2 um2 for the array. The header,
+The blocks together take 1.67 times the array alone, or 85.3 um2 a bit against 51.2 um2 for the array. The header,
 almost all of it the 5.4 pF of vddp decoupling, is the largest single block. The array with its column periphery
 and row slices, as tools/stack_columns.py places them, is 214.1 by 85.3 um. The macro's own outline comes with its
 top cell, which places the predecoders, the level-downs and the header and wires them. The sequencer, routed on

@@ -157,8 +157,10 @@ there for the figure below and for the area.
 The two predecoders, rowdec_predecode, are drawn by layout/rowdec_predecode.tcl. No pitch binds them, since they
 sit below the column of slices. From the top down, each holds its output NMOS, the output PMOS, the NAND PMOS and
 the NAND NMOS, the two middle bands in one n-well. The two address inverters come first, then the four decode
-slices at a 3.5 um pitch. The inputs x0 and x1 leave on met1 at the bottom edge, and the outputs p0 to p3 at the top
-edge, where the predecode lines start. The block is 18.12 by 9.015 um.
+slices at a 3.5 um pitch. The address lines and their inverses run on met2 under the bands, 1 um apart with the true
+lines first, because the decode settles after rwl_en rises and its delay adds to the read (design notes, Layout).
+The inputs x0 and x1 leave on met1 at the bottom edge, and the outputs p0 to p3 at the top edge, where the predecode
+lines start. The block is 21.42 by 10.515 um.
 
 ![Row slices of rows 0 and 1 at the array's left edge](rowdec_row_layout.png)
 
@@ -217,8 +219,8 @@ next to the header must keep 1.14 um from its right edge and 0.54 um from its bo
 | rowdec_row | flt | met1 | right edge, at 3.61 um on row 0 |
 | rowdec_row | plow, phigh | met2 | left edge, at 1.52 and 0.835 um |
 | rowdec_row | vddp, rwl_en, float_en, wwl_en, vss, hold | met1 | full-height lines at x 0.3, 6.485, 12.75, 21.335, 29.975 and 33.36 um |
-| rowdec_predecode | x0, x1 | met1 | bottom edge, x 0.4 and 2.4 um |
-| rowdec_predecode | p0, p1, p2, p3 | met1 | top edge, x 6.875, 10.375, 13.875 and 17.375 um |
+| rowdec_predecode | x0, x1 | met1 | bottom edge, x 0.4 and 3.6 um |
+| rowdec_predecode | p0, p1, p2, p3 | met1 | top edge, x 9.275, 12.775, 16.275 and 19.775 um |
 | rowdec_predecode, level-downs | vddp or vsup, vss | met2 | full-width lines |
 | level-downs | in | met1 | bottom edge, x 0.4 um |
 | level-downs | out | met1 | top edge, x 6.4 um |
