@@ -7,8 +7,8 @@
 
 * address inverses, four NAND gates each
 * The decode settles after rwl_en rises, so its delay is read time. Each inverse drives two NAND
-* inputs and about 6 fF of address line, and at 1/0.84 um it put 4.7 ns on the 11 to 00 decode
-* at ss_cold, against 1.8 ns at this size.
+* inputs and about 6 fF of drawn address line. At 1/0.84 um the 11 to 00 decode took 26.9 ns to
+* half of vddp at ss_cold, against 24.0 ns at this size.
 xinvert0_n x0b x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvert0_p x0b x0 vddp vddp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvert1_n x1b x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
