@@ -226,3 +226,10 @@ signoff/sram16x16.toml``.
      - minor
      - every deck that instantiates the macro includes the decoder's level
      - retention (rows retention_current and retention_hot)
+   * - With the drawn decoder the march read at ss_cold went from 137.7 to 153.5 ns: the predecoder's address
+       lines and inverses, 0.5 um apart on met2, coupled about 2 fF to neighbours that move the other way on an
+       11 to 00 change, and 1/0.84 um inverters drove the inverses, on a decode that settles after rwl_en
+     - major
+     - address lines 1 um apart, true lines first, and address inverters at 2/2 um: 149.3 ns, inside the 170 ns
+       budget; the rest and the next levers are in the design notes (Layout)
+     - march (row read_access at every corner), column_read (row column_read_slowest)

@@ -153,7 +153,7 @@ notes under Bitcell.
 ### Area
 
 Every leaf block is drawn. The table gives each block's drawn size, from the GDS that `make layout` writes at commit
-PLACEHOLDER_COMMIT, and the area of all its copies in the macro. The array includes its row headers and supply straps.
+2a168c0, and the area of all its copies in the macro. The array includes its row headers and supply straps.
 
 | block | size | copies | area |
 |---|---|---|---|

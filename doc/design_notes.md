@@ -552,6 +552,35 @@ level-downs keep their NMOS row on top instead, 0.55 um from the driver's well.
 lay 15.1 um from it, and Magic flagged 21 of them (LU.3, which the KLayout deck does not check). The n-tap now rings
 the switch on three sides.
 
+**Read slower with the drawn decoder.** With every leaf extracted, the march read at ss_cold took 153.5 ns, against
+137.7 ns with the row decoder, level-downs and header as schematic (both `signoff sim signoff/sram16x16.toml march
+--corner ss_cold`, at commit 1193d1b and with those five leaves' layout keys taken out). Taking the keys out one
+block at a time put the whole move on the decoder: 138.8 ns with only the predecoder schematic, 153.5 ns with only
+the level-downs or only the header schematic. Only the reads that change the low address bits from 11 to 00 were
+slow (row 0 after row 15 and row 8 after row 7, 146 to 153 ns against 137 ns), so the decode path through the two
+address inverses of the predecoder, x0b and x1b, was the place to look. In the drawn predecoder each address line
+and its inverse run on met2 under the bands for about 18 um, 0.5 um apart in the order x0, x0b, x1, x1b, with
+about 2 fF between neighbours. On a change from 11 to 00 every neighbour moves the other way, and the 1/0.84 um
+inverters drove their inverses through that. The decode settles after rwl_en rises (architecture, Sequencer), so
+every nanosecond of it is read time. Two attempts, each measured on the predecoder alone (level-downs into it, 21 fF
+on each output, ss at 0 C, ngspice by hand) and on the march at ss_cold:
+
+| attempt | 11 to 00 decode, p0 to half of vddp | march read at ss_cold |
+|---|---|---|
+| schematic predecoder | 22.1 ns | 138.8 ns |
+| first drawing | 28.8 ns | 153.5 ns |
+| address lines 1 um apart, true lines first | 26.9 ns | 153.4 ns |
+| and address inverters at 2/2 um | 24.0 ns | 149.3 ns |
+
+Both changes are kept (commit 2a168c0). The read is inside its 170 ns budget, but 11.6 ns above the figure with
+the schematic decoder. A run that saved the decoder's nodes (the march at ss_cold with extra saves, by hand) shows
+where the rest goes: from the P0 edge of the read of row 8, a0 fell 2.6 ns later, ph2 and pl0 rose 7.1 and 5.9 ns
+later, and rwl8 reached half of vddp at 61.5 ns against 46.7 ns. The row slice alone costs little (138.8 against
+137.5 ns with both leaves schematic), so most of it is the predecoder's drawn wire on its inputs (6.7 and 7.2 fF),
+its inverses and its internal nodes, with the wider inverters now loading the level-downs. The next levers, left
+for the top cell's issue, are the rwl NAND's stack order (sel reaches it after rwl_en in a read, yet takes the
+bottom input) and a shorter predecoder, whose address lines would then be shorter too.
+
 **Header wake with the drawn header.** header_wake at ss_cold went from 211.2 ns on the schematic to 224.2 ns
 extracted (`signoff sim signoff/periphery_header.toml periphery_wake --corner ss_cold`, with --schematic at commit
 90f4190 and with the drawn header at commit 366d0c1), 6.2% slower. The extraction puts 309.5 fF between vddp and vss and 58.1 fF on the
