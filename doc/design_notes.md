@@ -427,6 +427,13 @@ adds 60 column reads. Wall time of each run, summed, from the run folders of tha
 Each configuration's checks took, in wall minutes from its report while all five ran side by side: sram16x16 37.2,
 sram_array 10.0, bitcell10t 1.6, write_driver 1.6 and read_column 0.6. The whole-macro transients are still most
 of the run, and the cost stays open in signoff/pending.
+**Whole-macro runs killed for memory.** The first CI run with every leaf drawn (clean clone of commit 7399f0e, 8
+cores) lost two array_rows runs at ss_cold with exit code -9. Every configuration started at once and each took
+every core, so sram16x16 and sram_array had 13 whole-macro runs in flight at about 1.6 GB each, beside the DRC,
+extraction and bench runs of the six other configurations, and the kernel ended two of them. `make signoff` now
+holds sram16x16 to 6 runs at once and sram_array to 4 (fewer on a machine with fewer cores), so at most 10 are in
+flight. On 8 cores that leaves the machine as busy as before, since the other configurations fill the rest.
+
 ## Layout
 
 **Gate contact merged into an end cap.** In the first drawn array q and qb were one net in every cell, so LVS saw
