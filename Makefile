@@ -19,14 +19,17 @@ test:
 
 # The first configuration runs in the foreground and the others beside it, each into its own log, which
 # is printed once it ends. Together they keep the machine busy while the longest whole-macro runs finish.
-# A whole-macro run takes about 1.6 GB, so the two configurations that run them are held to 6 and 4 runs at
-# once: at most 10 in flight on any machine, which leaves room in 24 GB for the other configurations' checks.
-# Eight cores run flat out with fewer, and two cores give each configuration two.
-WHOLE_MACRO_JOBS := sram16x16=6 sram_array=4
+# A whole-macro run takes about 1.6 GB and any other run about 0.4 GB, so the two configurations that run
+# whole macros are held to 8 and 2 runs at once and every other one to 2. At most 10 whole-macro runs are then in
+# flight on any machine, and the worst overlap of both kinds, at the start, stays near 21 GB. sram16x16 sets the
+# length of the run, so it keeps eight, while the five array_rows runs finish beside it two at a time. Two cores
+# give each configuration two.
+CONFIG_JOBS := sram16x16=8 sram_array=2
+OTHER_JOBS := 2
 signoff: all
 	@mkdir -p build; set -- $(CONFIGS); first=$$1; shift; pids=""; cores=$$(nproc); \
-	jobs() { name=$$(basename $$1 .toml); limit=$$cores; \
-	  for pair in $(WHOLE_MACRO_JOBS); do [ "$${pair%%=*}" = "$$name" ] && limit=$${pair#*=}; done; \
+	jobs() { name=$$(basename $$1 .toml); limit=$(OTHER_JOBS); \
+	  for pair in $(CONFIG_JOBS); do [ "$${pair%%=*}" = "$$name" ] && limit=$${pair#*=}; done; \
 	  [ $$limit -lt $$cores ] && echo $$limit || echo $$cores; }; \
 	for config in "$$@"; do \
 	  signoff run -j $$(jobs $$config) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \

@@ -431,8 +431,12 @@ of the run, and the cost stays open in signoff/pending.
 cores) lost two array_rows runs at ss_cold with exit code -9. Every configuration started at once and each took
 every core, so sram16x16 and sram_array had 13 whole-macro runs in flight at about 1.6 GB each, beside the DRC,
 extraction and bench runs of the six other configurations, and the kernel ended two of them. `make signoff` now
-holds sram16x16 to 6 runs at once and sram_array to 4 (fewer on a machine with fewer cores), so at most 10 are in
-flight. On 8 cores that leaves the machine as busy as before, since the other configurations fill the rest.
+holds sram16x16 to 6 runs at once and sram_array to 4, so at most 10 are in flight. In the next CI run (commit
+f87aa9c) the machine still reached 21.0 GB of its 23 GB two minutes in, with 35 ngspice runs at once: the six
+other configurations took every core each, and a run with the kit's models takes about 0.4 GB. Once those had
+finished, sram16x16 kept only six of the eight cores busy. So the split is now 8 runs for sram16x16, which sets the
+run's length, 2 for sram_array, whose five array_rows runs finish beside it, and 2 for every other configuration.
+That still bounds the whole-macro runs in flight to 10, and on 2 cores every configuration gets both.
 
 ## Layout
 
