@@ -19,13 +19,13 @@ test:
 
 # The first configuration runs in the foreground and the others beside it, each into its own log, which
 # is printed once it ends. Together they keep the machine busy while the longest whole-macro runs finish.
-# A whole-macro run takes about 1.6 GB and any other run about 0.4 GB, so the two configurations that run
-# whole macros are held to 8 and 2 runs at once and every other one to 2. At most 10 whole-macro runs are then in
-# flight on any machine, and the worst overlap of both kinds, at the start, stays near 21 GB. sram16x16 sets the
-# length of the run, so it keeps eight, while the five array_rows runs finish beside it two at a time. Two cores
-# give each configuration two.
+# A whole-macro run takes about 1.6 GB and any other run about 0.45 GB, so the two configurations that run
+# whole macros are held to 8 and 2 runs at once and every other one to 1. At most 10 whole-macro runs are then in
+# flight on any machine, and the overlap of both kinds at the start stays near 19 GB of the 24 GB. sram16x16 sets
+# the length of the run, so it keeps eight, while the five array_rows runs and the short block configurations
+# finish beside it.
 CONFIG_JOBS := sram16x16=8 sram_array=2
-OTHER_JOBS := 2
+OTHER_JOBS := 1
 signoff: all
 	@mkdir -p build; set -- $(CONFIGS); first=$$1; shift; pids=""; cores=$$(nproc); \
 	jobs() { name=$$(basename $$1 .toml); limit=$(OTHER_JOBS); \

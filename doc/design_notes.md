@@ -434,9 +434,11 @@ extraction and bench runs of the six other configurations, and the kernel ended 
 holds sram16x16 to 6 runs at once and sram_array to 4, so at most 10 are in flight. In the next CI run (commit
 f87aa9c) the machine still reached 21.0 GB of its 23 GB two minutes in, with 35 ngspice runs at once: the six
 other configurations took every core each, and a run with the kit's models takes about 0.4 GB. Once those had
-finished, sram16x16 kept only six of the eight cores busy. So the split is now 8 runs for sram16x16, which sets the
-run's length, 2 for sram_array, whose five array_rows runs finish beside it, and 2 for every other configuration.
-That still bounds the whole-macro runs in flight to 10, and on 2 cores every configuration gets both.
+finished, sram16x16 kept only six of the eight cores busy. With 8 runs for sram16x16, which sets the run's
+length, 2 for sram_array, whose five array_rows runs finish beside it, and 2 for every other configuration, the
+next run (commit bd2f402) peaked at 20.8 GB with 10 whole-macro runs and 10 others in flight, 0.45 GB each. The
+other configurations now take one run at a time, which puts the peak near 19 GB, and they still finish long before
+sram16x16. The whole-macro runs in flight stay bounded to 10 at any core count.
 
 ## Layout
 
