@@ -233,3 +233,14 @@ signoff/sram16x16.toml``.
      - address lines 1 um apart, true lines first, and address inverters at 2/2 um: 149.3 ns, inside the 170 ns
        budget; the rest and the next levers are in the design notes (Layout)
      - march (row read_access at every corner), column_read (row column_read_slowest)
+   * - With the header drawn, the planted polarity slip in circuits/periphery_header.sp alone no longer reached
+       any bench, since every bench simulates the header's extraction
+     - minor
+     - the entry stays as a listed miss in signoff/pending; a second entry plants the slip in the drawing too,
+       matched by LVS against the patched schematic (480.5 nA asleep at tt against 50 nA, by hand)
+     - the faults check (spec:retention_current, entry periphery_header_polarity_drawn)
+   * - With every leaf drawn, sram16x16 and sram_array had 13 whole-macro runs of 1.6 GB in flight beside the
+       other configurations, and the kernel ended two array_rows runs
+     - major
+     - make signoff holds sram16x16 to 8 runs, sram_array to 2 and every other configuration to 1
+     - the CI run of commit b101619 (peak memory in the design notes, Benches)

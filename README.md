@@ -32,56 +32,67 @@ doc/design_review.rst and the failures met while sizing it in doc/design_notes.m
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit 249b1dd on 2026-12-23, on
-this machine (8 cores, nothing else running), in 37 minutes and 269.4 CPU-minutes. bitcell10t, sram_array,
-read_column and write_driver ended SIGNOFF PASS. sram16x16 ended SIGNOFF OPEN, because its one failed item is
-listed in signoff/pending: the planted standard-Vt M7 is no longer caught by column_lone_zero (see below). The array
-and the column periphery (read columns and write drivers) are drawn and extracted (doc/layout.md). function, march,
-sleep, retention and control_smoke simulate the extracted array and columns with the rest of the periphery as
-schematic, and array_rows the extracted array alone. hold_snm, write_far, write_float and column_read simulate the
-drawn bitcell, extracted alone, with the rest of each line's wire in the bench, and the last three take the
-extracted columns too. signoff
-labels a row "on the schematic" whenever any cell of its bench is schematic.
+The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit b101619 on 2026-12-24, on
+this machine (8 cores, nothing else running), in 43 minutes and 286.3 CPU-minutes. bitcell10t, sram_array,
+read_column, write_driver, row_decoder, level_down and periphery_header ended SIGNOFF PASS. sram16x16 ended SIGNOFF
+OPEN, because its failed items are listed in signoff/pending: two planted faults whose first entries no longer
+reach the drawn blocks (see below). Every leaf block is drawn and extracted (doc/layout.md): the array, the read
+columns and write drivers, the row slices and predecoders, the three level-downs and the periphery header.
+function, march, sleep, retention and control_smoke simulate all of them extracted, joined through the schematic
+top level, whose wire is not drawn yet and stands in the benches as an estimate (predecode lines and the routes of
+the row enables). array_rows simulates the extracted array alone. hold_snm, write_far, write_float and column_read
+simulate the drawn bitcell, extracted alone, with the rest of each line's wire in the bench, and the drawn
+periphery. signoff labels a row "on the schematic" whenever any cell of its bench is schematic, which the kit's
+1.8 V buffers of the test rig always are.
 
 | row | limit | worst figure | worst case | source |
 |---|---|---|---|---|
-| function, every row written and read back | 0 bits | 0 bits | all five corners | extracted array and columns |
-| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five corners | extracted array and columns |
-| read access time, slowest read of the march | 200 ns | 137.7 ns | ss_cold, 0 C | extracted array and columns |
+| function, every row written and read back | 0 bits | 0 bits | all five corners | every leaf extracted |
+| checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five corners | every leaf extracted |
+| read access time, slowest read of the march | 200 ns | 149.3 ns | ss_cold, 0 C | every leaf extracted |
 | array_checkerboard, rows 0 and 15 of the drawn array | 0 bits | 0 bits | all five corners | extracted array |
-| DRC (KLayout and Magic), LVS, extraction of sram_array, bitcell10t, read_column and write_driver | clean, match | clean, match | | layout |
+| DRC (KLayout and Magic), LVS, extraction of every leaf block | clean, match | clean, match | | layout |
 | hold SNM at 0.4 V, mean minus 3 sigma of 100 samples | at least 40 mV | 46.7 mV | fs_cold at 70 C | extracted cell |
 | hold SNM at 0.3 V (stretch) | at least 20 mV | -4.1 mV, missed | fs_cold at 70 C | extracted cell |
-| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 244.0 ns (mean 229.5, sigma 4.1 ns) | ss_cold, 0 C | extracted cells and columns |
-| cell_write_far, sixteen extracted cells, no mismatch | 250 ns | 217.9 ns | ss_cold, 0 C | extracted cells |
-| driver_write_far, sixteen extracted write drivers, no mismatch | 250 ns | 207.9 ns | ss_cold, 0 C | extracted drivers |
-| pattern held 10 us asleep at 0.4 V, then read | 0 bits | 0 bits | all five corners | extracted array and columns |
-| sleep release to the first correct read | 1500 ns | 823.4 ns | ss_cold, 0 C | extracted array and columns |
-| retention current at 0.4 V, 27 C | 50 nA | 6.1 nA | tt | extracted array and columns |
-| retention current at 0.4 V, 70 C (no limit) | | 84.4 nA at tt, 591.4 nA at ff_hot | 70 C | extracted array and columns |
-| slowest column read of 20 mismatch samples | 200 ns | 154.5 ns | ss_cold, 0 C | extracted cells and columns |
-| column_read_access, the extracted read column alone, no mismatch | 200 ns | 138.9 ns | ss_cold, 0 C | extracted read column |
-| slowest column read at fs and 70 C, 20 samples | 200 ns | 89.0 ns | fs_cold at 70 C | extracted cells and columns |
-| single-bit write at fs_cold without the row float, over the write with it | at least 1.5 | 2.99 | fs_cold, 0 C | extracted cells and columns |
-| dout while hold is high during the wake | 60 mV | 9.5 mV | fs_cold, 0 C | extracted columns |
-| model against transistors on read access at 0.6 V | 15% | 0.18% (85.8 against 85.9 ns) | tt | model and extracted array and columns |
+| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 248.1 ns (mean 235.3, sigma 4.2 ns) | ss_cold, 0 C | extracted cells and periphery |
+| cell_write_far, sixteen extracted cells, no mismatch | 250 ns | 219.9 ns | ss_cold, 0 C | extracted cells |
+| driver_write_far, sixteen extracted write drivers, no mismatch | 250 ns | 209.9 ns | ss_cold, 0 C | extracted drivers |
+| row_slice_write_far and predecode_write_far, no mismatch | 250 ns | 211.9 ns | ss_cold, 0 C | extracted row slice and predecoders |
+| level_down_write_far and level_down_x4_write_far, no mismatch | 250 ns | 211.7 ns | ss_cold, 0 C | extracted level-downs |
+| level_down_x2_read, a lone zero and a lone one, no mismatch | 200 ns | 127.6 ns | ss_cold, 0 C | extracted level_down_x2 |
+| header_wake, sleep release to vddp within 10% of vdd | 1500 ns | 224.2 ns | ss_cold, 0 C | extracted header |
+| pattern held 10 us asleep at 0.4 V, then read | 0 bits | 0 bits | all five corners | every leaf extracted |
+| sleep release to the first correct read | 1500 ns | 832.7 ns | ss_cold, 0 C | every leaf extracted |
+| retention current at 0.4 V, 27 C | 50 nA | 6.06 nA | tt | every leaf extracted |
+| retention current at 0.4 V, 70 C (no limit) | | 84.5 nA at tt, 591.5 nA at ff_hot | 70 C | every leaf extracted |
+| slowest column read of 20 mismatch samples | 200 ns | 157.2 ns | ss_cold, 0 C | extracted cells and periphery |
+| column_read_access, the extracted read column alone, no mismatch | 200 ns | 136.5 ns | ss_cold, 0 C | extracted read column |
+| slowest column read at fs and 70 C, 20 samples | 200 ns | 92.2 ns | fs_cold at 70 C | extracted cells and periphery |
+| single-bit write at fs_cold without the row float, over the write with it | at least 1.5 | 2.91 | fs_cold, 0 C | extracted cells and periphery |
+| dout while hold is high during the wake | 60 mV | 11.4 mV | fs_cold, 0 C | extracted columns and decoder |
+| model against transistors on read access at 0.6 V | 15% | 0.18% | tt | model and every leaf extracted |
 | sequencer bench around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | | logic (Icarus) |
 | sequencer through the OpenROAD flow: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 3.57 ns, 0.19 ns | slow and fast libraries | routed block |
 
-The write misses the 225 ns that we aimed at for its worst sample, and hold SNM misses the 48 mV aimed at by
-1.3 mV. Both stay inside their limits, and the trade between them is in doc/design_notes.md under Bitcell.
+The read at ss_cold is 11.6 ns slower than with the decoder as schematic (137.7 ns), almost all of it in the drawn
+predecoder's wire on the decode path, and stays inside the 170 ns that we budget for it. The write's worst sample
+misses the 225 ns that we aim at, and its mean plus 4 sigma (251.9 ns) the 250 ns, while every sample meets the
+limit. Hold SNM misses the 48 mV aimed at by 1.3 mV. The trades and the attempts are in doc/design_notes.md under
+Bitcell and Layout.
 
 Four faults are planted: the periphery header driven with the wrong polarity (retention_current), a standard-Vt
-M7 in the bitcell, drawn too (column_read_slowest), ready raised one phase early in the sequencer (logic_bench) and,
-in the drawn array, wbl and wblb crossed at the pins of the mirrored columns (lvs). The standard-Vt M7 moves the
-model's read current from 953 to 241 nA at tt, but since the model and the transistor read share the drawn cell,
-the model follows it and model_agreement does not catch it. Its entry on column_lone_zero has been a listed miss in
-signoff/pending since the read column was drawn, because the lone zero now reads late but right.
+M7 in the bitcell (column_read_slowest), ready raised one phase early in the sequencer (logic_bench) and, in the
+drawn array, wbl and wblb crossed at the pins of the mirrored columns (lvs). The first two are drawn too, since the
+benches simulate the drawn blocks' extraction. Their first entries, the header slip in the schematic alone and the
+standard-Vt M7 on column_lone_zero, no longer fail their rows and stay in signoff/pending as listed misses, while a
+second entry of each (periphery_header_polarity_drawn, read_buffer_standard_vt_slow) catches the slip. The
+standard-Vt M7 moves the model's read current from 953 to 241 nA at tt, but the model follows it, since the model
+and the transistor read share the drawn cell.
 
-The whole run takes 269.4 CPU-minutes, above the 150 we aim for, so a CI machine with 2 cores would need over two
-hours. Most of it is the twenty whole-macro transients on the extracted array. What was tried and
-measured is in doc/design_notes.md under Benches, and the item stays open in signoff/pending. The range crossings
-(`make crossings`) and the extracted line loads against the first estimates are in the same notes.
+The whole run takes 286.3 CPU-minutes, above the 150 we aim for, so a CI machine with 2 cores would need over two
+hours. Most of it is the twenty whole-macro transients. What was tried and measured is in doc/design_notes.md under
+Benches, and the item stays open in signoff/pending. The range crossings (`make crossings`) and the extracted line
+loads against the first estimates are in the same notes.
 
 ![Hold butterfly](doc/hold_butterfly.png) ![March reads at ss_cold](doc/march_ss_cold.png)
 ![Drawn array](doc/sram_array_layout.png) ![Column 0 under rows 0 and 1](doc/column_layout.png)

@@ -89,27 +89,27 @@ ready       ‾‾‾‾‾‾‾‾____________________________________________
 Read access time is measured from the clock edge of P0 to the time when every dout bit is within 10% of vdd of its
 final value. Wake time is measured from the fall of sleep to the first read whose every bit is correct.
 
-The figures below come from one `bash .ci/run` in a clean clone of commit 249b1dd (2026-12-23). Four
-configurations ended SIGNOFF PASS and sram16x16 SIGNOFF OPEN, with one planted fault listed as a miss (README,
-Results). Extracted array and columns means the drawn array and column periphery, extracted, with the rest of the
-periphery as schematic. Extracted cells and columns means the drawn bitcell extracted alone, with the rest of each
-line's wire in the bench, and the extracted columns.
+The figures below come from one `bash .ci/run` in a clean clone of commit b101619 (2026-12-24). Seven
+configurations ended SIGNOFF PASS and sram16x16 SIGNOFF OPEN, with two planted faults listed as misses (README,
+Results). Every leaf extracted means every drawn block, extracted, joined through the schematic top level, whose
+wire is an estimate in the benches until the top cell is drawn. Extracted cells and periphery means the drawn
+bitcell extracted alone, with the rest of each line's wire in the bench, and the extracted periphery.
 
 | figure | limit | worst | case | source |
 |---|---|---|---|---|
-| bit errors, every row written and read back | 0 | 0 | all five corners | extracted array and columns |
-| bit errors, checkerboard and inverse on rows 0, 7, 8 and 15 at 2 MHz | 0 | 0 | all five corners | extracted array and columns |
-| read access at 0.6 V | 200 ns | 137.7 ns (tt 92.0, ff_hot 74.6, sf_hot 85.9, fs_cold 111.7 ns) | ss_cold | extracted array and columns |
-| slowest of 20 mismatch samples, column read from the P0 edge | 200 ns | 154.5 ns | ss_cold | extracted cells and columns |
-| write of both values on row 15, 30 mismatch samples | 250 ns | 244.0 ns (tt 178.2, ff_hot 166.9, sf_hot 186.0, fs_cold 176.3 ns) | ss_cold | extracted cells and columns |
+| bit errors, every row written and read back | 0 | 0 | all five corners | every leaf extracted |
+| bit errors, checkerboard and inverse on rows 0, 7, 8 and 15 at 2 MHz | 0 | 0 | all five corners | every leaf extracted |
+| read access at 0.6 V | 200 ns | 149.3 ns (tt 92.0, ff_hot 74.4, sf_hot 85.9, fs_cold 112.8 ns) | ss_cold | every leaf extracted |
+| slowest of 20 mismatch samples, column read from the P0 edge | 200 ns | 157.2 ns | ss_cold | extracted cells and periphery |
+| write of both values on row 15, 30 mismatch samples | 250 ns | 248.1 ns (tt 179.4, ff_hot 167.6, sf_hot 186.7, fs_cold 191.0 ns) | ss_cold | extracted cells and periphery |
 | hold SNM at 0.4 V, mean minus 3 sigma of 100 samples | 40 mV | 46.7 mV (fs_cold at 0 C 62.4, sf_hot at 0 C 106.4 mV) | fs_cold at 70 C | extracted cell |
 | hold SNM at 0.3 V, mean minus 3 sigma (stretch) | 20 mV | -4.1 mV, missed (fs_cold at 0 C 10.2 mV) | fs_cold at 70 C | extracted cell |
-| bit errors after 10 us asleep at 0.4 V | 0 | 0 | all five corners | extracted array and columns |
-| sleep release to the first correct read | 1500 ns | 823.4 ns | ss_cold | extracted array and columns |
-| vddp back within 10% of vdd after sleep release | 625 ns | 218.1 ns | ss_cold | extracted columns |
-| retention current at 0.4 V and 27 C | 50 nA | 6.1 nA | tt | extracted array and columns |
-| dout while hold is high in the wake | 60 mV | 9.5 mV | fs_cold | extracted columns |
-| model read access against the transistors at 0.6 V | 15% | 0.18% (85.8 against 85.9 ns) | tt | model and extracted array and columns |
+| bit errors after 10 us asleep at 0.4 V | 0 | 0 | all five corners | every leaf extracted |
+| sleep release to the first correct read | 1500 ns | 832.7 ns | ss_cold | every leaf extracted |
+| vddp back within 10% of vdd after sleep release | 625 ns | 231.1 ns | ss_cold | extracted header |
+| retention current at 0.4 V and 27 C | 50 nA | 6.06 nA | tt | every leaf extracted |
+| dout while hold is high in the wake | 60 mV | 11.4 mV | fs_cold | extracted columns and decoder |
+| model read access against the transistors at 0.6 V | 15% | 0.18% | tt | model and every leaf extracted |
 
 ### Read access against supply and corner
 
@@ -178,7 +178,7 @@ sky130hd in its own block, is 79.3 um by 79.3 um (doc/flow.md).
 
 ![Hold butterfly at 0.4 V](hold_butterfly.png)
 
-![March reads at ss_cold on the extracted array](march_ss_cold.png)
+![March reads at ss_cold with every leaf extracted](march_ss_cold.png)
 
 ![Drawn array](sram_array_layout.png)
 

@@ -427,6 +427,7 @@ adds 60 column reads. Wall time of each run, summed, from the run folders of tha
 Each configuration's checks took, in wall minutes from its report while all five ran side by side: sram16x16 37.2,
 sram_array 10.0, bitcell10t 1.6, write_driver 1.6 and read_column 0.6. The whole-macro transients are still most
 of the run, and the cost stays open in signoff/pending.
+
 **Whole-macro runs killed for memory.** The first CI run with every leaf drawn (clean clone of commit 7399f0e, 8
 cores) lost two array_rows runs at ss_cold with exit code -9. Every configuration started at once and each took
 every core, so sram16x16 and sram_array had 13 whole-macro runs in flight at about 1.6 GB each, beside the DRC,
@@ -439,6 +440,62 @@ length, 2 for sram_array, whose five array_rows runs finish beside it, and 2 for
 next run (commit bd2f402) peaked at 20.8 GB with 10 whole-macro runs and 10 others in flight, 0.45 GB each. The
 other configurations now take one run at a time, which puts the peak near 19 GB, and they still finish long before
 sram16x16. The whole-macro runs in flight stay bounded to 10 at any core count.
+The CI run of commit b101619, with this rule, peaked at 19.3 GB one minute in, while every configuration was starting, and stayed below it after.
+
+**CI cost with every leaf drawn.** The CI run of b101619 (clean clone, empty HOME, 8 cores with nothing else
+running) took 43 minutes and 286.3 CPU-minutes, 16.9 more than the run of 249b1dd. Wall time of each run, summed,
+from the run folders of that CI run (the sums come to 362.9 minutes against 286.3 CPU-minutes, since up to 12 runs
+shared the 8 cores at the start):
+
+| bench | runs | minutes |
+|---|---|---|
+| function | 5 | 91.7 |
+| write_far | 150, and 5 in each of bitcell10t, write_driver, row_decoder and level_down | 58.3, 4.3, 4.5, 4.8 and 4.9 |
+| sleep | 5 | 56.5 |
+| march | 5 | 49.8 |
+| array_rows (sram_array) | 5 | 27.5 |
+| faults (simulated part) | 73 | 22.8 |
+| hold_snm | 1,400 | 7.6 |
+| control_smoke | 5 | 7.1 |
+| column_read | 85, and 5 in each of read_column and level_down | 6.8, 1.5 and 1.5 |
+| retention | 3 | 6.3 |
+| periphery_wake | 5, and 5 in periphery_header | 1.5 and 5.2 |
+| write_float | 1 | 0.3 |
+
+The longest single run was function at sf_hot, 19.0 minutes, which bounds the wall time on many cores. Each
+configuration's checks took, in wall minutes from its report while all eight ran side by side: sram16x16 43.2,
+sram_array 16.2, write_driver 3.7, level_down 3.5, row_decoder 3.3, periphery_header 3.1, bitcell10t 3.1 and
+read_column 1.0. Against the run of 249b1dd, in summed run minutes, write_far grew by 21.3 (the write rig's drawn
+periphery) and the faults by 14.0 (the header entries), while array_rows fell by 10.7 with fewer runs beside it. The cost stays open in signoff/pending.
+
+**Header fault no longer reached the benches.** In the CI run of commit 2d79c08 the planted header polarity slip,
+a patch of circuits/periphery_header.sp alone, no longer failed retention_current: with the header drawn, every
+bench simulates its extraction, which the patch does not touch. The entry stays as a listed miss. A second entry,
+periphery_header_polarity_drawn, plants the same slip in the drawing as well (the driver gates reach the sleep input
+over met2 instead of the buffer output, which matches the patched schematic in LVS) and rebuilds the layout. By hand
+(`signoff sim signoff/sram16x16.toml retention --corner tt` on the patched copy) the macro then draws 480.5 nA
+asleep at 27 C, against 6.06 nA.
+
+**Figures with every leaf drawn.** The CI run of commit b101619 simulates every leaf extracted, with only the top
+level schematic. Against the budgets of the plan (architecture, Budgets) and the CI run of commit 249b1dd, in which
+the row decoder, level-downs and header were schematic:
+
+| corner | read access (march) | write, worst of 30 samples | wake to first read | retention, 0.4 V 27 C |
+|---|---|---|---|---|
+| budget | 170 ns | 225 ns, mean plus 4 sigma 250 ns | 1000 ns | 10 nA |
+| tt | 92.0 ns (92.0) | 179.4 ns (178.2) | 776.1 ns | 6.06 nA (6.1) |
+| ss_cold | 149.3 ns (137.7) | 248.1 ns (244.0), mean 235.3, sigma 4.16 | 832.7 ns (823.4) | |
+| ff_hot | 74.4 ns (74.6) | 167.6 ns (166.9) | 759.6 ns | |
+| sf_hot | 85.9 ns (85.9) | 186.7 ns (186.0) | 767.5 ns | |
+| fs_cold | 112.8 ns (111.7) | 191.0 ns (176.3) | 795.8 ns | |
+
+Figures in parentheses are those of 249b1dd, where that run reported them. Two figures move by more than 5%. The
+read at ss_cold is 8.4% slower, which the note on the drawn decoder above splits. The worst write at fs_cold
+rises 8.4%, from 176.3 to 191.0 ns, and one sample sets it: in sample 13 the lone write of a zero on cell 0 took 191.0 ns, where the other 29 samples took 126.6 to 175.2 ns for it and the same sample's other three writes at most 181.0 ns. float_en falls 156 ns after the clock edge and the other writes settle 15 to 20 ns later, once the restored supply lifts the high side; 191.0 ns matches the tail that the design review (finding 30) found in three of 100 samples, where the low side falls only after the float (up to 198.2 ns). This run did not record when the low side fell. Which drawn block moved this sample past the end of the float was not separated in this run; the lone-flip bench of the margins work (four columns, both directions, slack to the fall of flt) is where it is taken up. The write at ss_cold keeps missing the aims of 225 ns and of 250 ns for mean plus 4 sigma
+(251.9 ns), while every sample meets the limit, 1.9 ns inside it. The nominal write at ss_cold split in the same
+way as the read (write_far without mismatch, `signoff sim` by hand at commit 1193d1b, a 2 ns step): 220.0 ns with the decoder and
+level-downs schematic, 222.0 ns with the level-downs drawn, 224.0 ns with every leaf drawn, and 222.0 ns with the
+drawn slices' wire on the enables left out, so the restore starts a little later with the drawn float_en path.
 
 ## Layout
 
