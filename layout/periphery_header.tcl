@@ -25,8 +25,7 @@ if {[catch {
     set size(decap) [schematic_device $schematic xdecap_0]
     foreach {name prefix count} [list driver_n xdriver_n $pulldowns switch xswitch_ $fingers decap xdecap_ $plates] {
         for {set index 1} {$index < $count} {incr index} {
-            set other [expr {$name eq "decap" ? [schematic_device $schematic $prefix$index] \
-                                              : [schematic_device $schematic $prefix$index]}]
+            set other [schematic_device $schematic $prefix$index]
             if {$other ne $size($name)} {
                 error "$prefix$index of periphery_header differs from ${prefix}0, but the layout draws them alike"
             }

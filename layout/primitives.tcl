@@ -230,16 +230,24 @@ proc pin {layer name x0 y0 x1 y1 index} {
 }
 
 
-# Column pitch and the x of column 0's bit line pins on the bottom edge, read from the drawn array.
-# Odd columns are mirrored, so the pitch is the mean of the x of rbl0 and rbl1.
-proc array_columns {gds} {
+# Box {x0 y0 x1 y1} of each named label of the drawn array, read from its GDS
+proc array_labels {gds names} {
     units microns
     gds read $gds
     load sram_array
     box values 0 0 0 0
-    foreach name {wbl0 wblb0 rbl0 rbl1} {
+    foreach name $names {
         findlabel $name
-        lassign [box values] x0 y0 x1 y1
+        dict set boxes $name [box values]
+    }
+    return $boxes
+}
+
+# Column pitch and the x of column 0's bit line pins on the bottom edge, read from the drawn array.
+# Odd columns are mirrored, so the pitch is the mean of the x of rbl0 and rbl1.
+proc array_columns {gds} {
+    dict for {name edges} [array_labels $gds {wbl0 wblb0 rbl0 rbl1}] {
+        lassign $edges x0 y0 x1 y1
         set x($name) [expr {($x0 + $x1) / 2.0}]
     }
     return [dict create pitch [expr {($x(rbl0) + $x(rbl1)) / 2.0}] wbl $x(wbl0) wblb $x(wblb0) rbl $x(rbl0)]
@@ -248,13 +256,8 @@ proc array_columns {gds} {
 # Row pitch, left edge and the heights of row 0's wwl, rwl and flt pins, read from the drawn array.
 # Odd rows are mirrored, so the pitch is the mean of the heights of wwl0 and wwl1.
 proc array_rows {gds} {
-    units microns
-    gds read $gds
-    load sram_array
-    box values 0 0 0 0
-    foreach name {wwl0 wwl1 rwl0 flt0} {
-        findlabel $name
-        lassign [box values] x0 y0 x1 y1
+    dict for {name edges} [array_labels $gds {wwl0 wwl1 rwl0 flt0}] {
+        lassign $edges x0 y0 x1 y1
         set y($name) [expr {($y0 + $y1) / 2.0}]
         set x($name) $x0
     }
