@@ -19,12 +19,12 @@ test:
 
 # The first configuration runs in the foreground and the others beside it, each into its own log, which
 # is printed once it ends. Together they keep the machine busy while the longest whole-macro runs finish.
-# A whole-macro run takes about 1.6 GB and any other run about 0.45 GB, so the two configurations that run
-# whole macros are held to 8 and 2 runs at once and every other one to 1. At most 10 whole-macro runs are then in
-# flight on any machine, and the overlap of both kinds at the start stays near 19 GB of the 24 GB. sram16x16 sets
-# the length of the run, so it keeps eight, while the five array_rows runs and the short block configurations
-# finish beside it.
-CONFIG_JOBS := sram16x16=8 sram_array=2
+# A whole-macro run takes about 1.6 GB and any other run about 0.45 GB, so the configurations that run whole
+# macros are held to 8 (sram16x16), 2 (sram_array) and 2 (sram16x16_top, the drawn macro's) runs at once and every
+# other one to 1, each also to the machine's core count. At most 12 whole-macro runs (19 GB) are then in flight on
+# any machine, with the other configurations' single runs beside them. sram16x16 sets the length of the run, so it
+# keeps eight, while the array_rows runs and the short block configurations finish beside it.
+CONFIG_JOBS := sram16x16=8 sram_array=2 sram16x16_top=2
 OTHER_JOBS := 1
 signoff: all
 	@mkdir -p build; set -- $(CONFIGS); first=$$1; shift; pids=""; cores=$$(nproc); \

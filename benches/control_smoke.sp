@@ -21,11 +21,17 @@ vper vddp_in 0 {vdd}
 rper vddp_in vddp 10
 vhigh vddh 0 {vddh}
 
-* tile clock and reset
-vclk clk 0 pulse(0 {vddh} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+* tile clock and reset, as in the whole-macro rig: the clock is a NAND gate fed back through half a
+* period, started at 0.5 ns, so that its edges are events that break no analog time step (rising
+* edges at 31.76 ns and every tclk after)
+vclock_en clock_en 0 pwl(0 0 0.5n 0 0.5001n {vddh})
 vrst rst_n 0 pwl(0 0 100n 0 101n {vddh})
-aclock [clk rst_n] [d_clk d_rst_n] clock_in
+aclock_en [clock_en rst_n] [d_clock_en d_rst_n] clock_in
 .model clock_in adc_bridge in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=10p fall_delay=10p
+aclock_ring [d_clock_en d_clk_b] d_clk_b clock_ring
+.model clock_ring d_nand rise_delay={tclk/2} fall_delay={tclk/2}
+aclock d_clk_b d_clk clock_out
+.model clock_out d_inverter rise_delay=1p fall_delay=1p
 
 * sequencer and tile stand-in
 * Port order is the module's, each bus most significant bit first.
@@ -36,8 +42,11 @@ adriver [d_clk d_rst_n]
 + d_write_strobe d_expected15 d_expected14 d_expected13 d_expected12 d_expected11 d_expected10 d_expected9 d_expected8 d_expected7
 + d_expected6 d_expected5 d_expected4 d_expected3 d_expected2 d_expected1 d_expected0 d_unknown d_done
 + ] driver
-* The output delay must exceed the input bridge's, or ngspice warns of an impossible delay at reset.
-.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/control_smoke.vvp"] delay=20p
+* The outputs follow each clock edge by 25 ns, longer than the step limit, so that the edge, which reaches
+* the co-simulation at the end of the analog step that passes it, never makes d_cosim cut that step back
+* (a rejected retry would take ngspice behind the time Icarus has reached). Every measure below is timed
+* from the driver's own outputs, which share that delay.
+.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/control_smoke.vvp"] delay=25n
 
 * tile flops: bridges with 200 ps edges into kit buffers on vddh
 .model flop_out dac_bridge out_low=0 out_high={vddh} out_undef={0.5*vddh} t_rise=200p t_fall=200p
@@ -346,7 +355,8 @@ cload_header sleep 0 12f
 .nodeset v(xcell8.qb)=0.6 v(xcell9.qb)=0 v(xcell10.qb)=0.6 v(xcell11.qb)=0 v(xcell12.qb)=0 v(xcell13.qb)=0.6 v(xcell14.qb)=0 v(xcell15.qb)=0.6
 
 .options klu
-.tran 5n 4.6u
+* a 2 ns step limit: the clock no longer forces points, and 5 ns moved rwl's rise by 2 ns
+.tran 5n 4.6u 0 2n
 
 * write of row 5: P0 is the first write strobe
 .meas tran flt_rise trig v(o_write_strobe) val='vddh/2' rise=1 targ v(flt5) val='0.9*vdd' rise=1

@@ -1,22 +1,23 @@
 * sram16x16 write_far: row 15 written one bit at a time, then whole, in each direction
 .include $ROOT/benches/write_rig.inc
 
-* accesses at P0 = 100, 600, 1100 and 1600 ns
+* accesses at P0 = 100, 412.5, 725 and 1037.5 ns, back to back: five 62.5 ns phases each, the next P0
+* at the phase after wwl_en falls, as the sequencer can start them
 * float_en is high from mid P0 to mid P2, wwl_en from P1 to P4, as the sequencer launches them.
 vaddr addr_src 0 pwl(0 0 100n 0 101n {vddh})
-vfloat float_src 0 pwl(0 0 131.25n 0 132.25n {vddh} 256.25n {vddh} 257.25n 0 631.25n 0 632.25n {vddh} 756.25n {vddh} 757.25n 0 1131.25n 0 1132.25n {vddh} 1256.25n {vddh} 1257.25n 0 1631.25n 0 1632.25n {vddh} 1756.25n {vddh} 1757.25n 0)
-vwwl wwl_src 0 pwl(0 0 162.5n 0 163.5n {vddh} 350n {vddh} 351n 0 662.5n 0 663.5n {vddh} 850n {vddh} 851n 0 1162.5n 0 1163.5n {vddh} 1350n {vddh} 1351n 0 1662.5n 0 1663.5n {vddh} 1850n {vddh} 1851n 0)
+vfloat float_src 0 pwl(0 0 131.25n 0 132.25n {vddh} 256.25n {vddh} 257.25n 0 443.75n 0 444.75n {vddh} 568.75n {vddh} 569.75n 0 756.25n 0 757.25n {vddh} 881.25n {vddh} 882.25n 0 1068.75n 0 1069.75n {vddh} 1193.75n {vddh} 1194.75n 0)
+vwwl wwl_src 0 pwl(0 0 162.5n 0 163.5n {vddh} 350n {vddh} 351n 0 475n 0 476n {vddh} 662.5n {vddh} 663.5n 0 787.5n 0 788.5n {vddh} 975n {vddh} 976n 0 1100n 0 1101n {vddh} 1287.5n {vddh} 1288.5n 0)
 
 * data: bit 0 alone flips in the first two accesses, every bit in the last two
-vdin0 din0_src 0 pwl(0 0 100n 0 101n {vddh} 600n {vddh} 601n 0 1100n 0 1101n {vddh} 1600n {vddh} 1601n 0)
-veven even_src 0 pwl(0 0 1100n 0 1101n {vddh} 1600n {vddh} 1601n 0)
-vodd odd_src 0 pwl(0 {vddh} 1100n {vddh} 1101n 0 1600n 0 1601n {vddh})
+vdin0 din0_src 0 pwl(0 0 100n 0 101n {vddh} 412.5n {vddh} 413.5n 0 725n 0 726n {vddh} 1037.5n {vddh} 1038.5n 0)
+veven even_src 0 pwl(0 0 725n 0 726n {vddh} 1037.5n {vddh} 1038.5n 0)
+vodd odd_src 0 pwl(0 {vddh} 725n {vddh} 726n 0 1037.5n 0 1038.5n {vddh})
 
 .options klu
 .control
 set num_threads=1
 save v(vdd) v(vvdd15) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb) v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb) v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q) v(xcell8.qb) v(xcell9.q) v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb) v(xcell12.q) v(xcell12.qb) v(xcell13.q) v(xcell13.qb) v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb)
-tran 0.5n 2100n 0 2n
+tran 0.5n 1350n 0 2n
 
 * window edges
 let high = 0.9 * v(vdd)
@@ -24,9 +25,9 @@ let low = 0.1 * v(vdd)
 let half = 0.5 * v(vdd)[0]
 let last = length(time) - 1
 let start1 = length(time) - mean(time ge 100n) * length(time)
-let start2 = length(time) - mean(time ge 600n) * length(time)
-let start3 = length(time) - mean(time ge 1100n) * length(time)
-let start4 = length(time) - mean(time ge 1600n) * length(time)
+let start2 = length(time) - mean(time ge 412.5n) * length(time)
+let start3 = length(time) - mean(time ge 725n) * length(time)
+let start4 = length(time) - mean(time ge 1037.5n) * length(time)
 let end1 = start2 - 1
 let end2 = start3 - 1
 let end3 = start4 - 1
@@ -74,17 +75,17 @@ let row_back = row_back | (v(xcell15.q) lt high) | (v(xcell15.qb) gt low)
 * first settled point after the last unsettled one in each window, from its P0
 * The later point is taken so that the step limit can only lengthen a write.
 let index = vector(length(time))
-let k1 = vecmax(index * bit_one * (time lt 600n)) + 1
-let k2 = vecmax(index * bit_zero * (time ge 600n) * (time lt 1100n)) + 1
-let k3 = vecmax(index * row_flip * (time ge 1100n) * (time lt 1600n)) + 1
-let k4 = vecmax(index * row_back * (time ge 1600n)) + 1
+let k1 = vecmax(index * bit_one * (time lt 412.5n)) + 1
+let k2 = vecmax(index * bit_zero * (time ge 412.5n) * (time lt 725n)) + 1
+let k3 = vecmax(index * row_flip * (time ge 725n) * (time lt 1037.5n)) + 1
+let k4 = vecmax(index * row_back * (time ge 1037.5n)) + 1
 if k4 > last
   let k4 = last
 end
 let t_bit_one = (time[k1] - 100n) * 1e9
-let t_bit_zero = (time[k2] - 600n) * 1e9
-let t_row_flip = (time[k3] - 1100n) * 1e9
-let t_row_back = (time[k4] - 1600n) * 1e9
+let t_bit_zero = (time[k2] - 412.5n) * 1e9
+let t_row_flip = (time[k3] - 725n) * 1e9
+let t_row_back = (time[k4] - 1037.5n) * 1e9
 
 * A window that ends unsettled, or starts settled because the write before it
 * failed, counts as a write that never completes.

@@ -515,7 +515,7 @@ def transistor_deck(header, netlist, extra):
     macro = (ROOT / "circuits/sram16x16.sp").read_text()
     lines = deck_head("transistor read, whole macro on the extracted array", header, netlist) + [
         extra, macro, rig,
-        f'.model driver d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=20p',
+        f'.model driver d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay={{driver_delay}}',
         "vsupply supply 0 {vdd}",
         "rsupply supply vdd 10",
         ".options klu bypass=1",

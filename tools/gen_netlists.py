@@ -89,6 +89,30 @@ MACRO_INPUTS = [f"addr{index}" for index in range(4)] + [f"din{column}" for colu
     + CONTROLS + ["sleep", "hold"]
 
 
+# Tile clock and reset. The clock is made in the digital domain, a NAND gate whose output feeds back with a
+# half-period delay, started by an enable that rises at 0.5 ns: its edges are events, not corners of an analog
+# source, so they break no analog time step, and an idle period costs the solver a few points instead of about 40.
+# The rising edges fall at 31.76 ns and every 62.5 ns after, where the analog pulse of the earlier rig crossed the
+# bridge's threshold. The driver's outputs then follow each edge by driver_delay, longer than the 20 ns step limit:
+# the edge reaches the co-simulation at the end of the analog step that passes it, and an output due earlier than
+# that step's end would make d_cosim cut the step back, after which a rejected retry takes ngspice behind the time
+# that Icarus has reached ("time reversal in Icarus Shim VPI"). The macro sees every sequencer output 25 ns later
+# than the edge and every phase between them unchanged; the measurements time each access from the strobe, which
+# comes through the same delay.
+TILE_CLOCK = [
+    "* tile clock and reset; driver_delay is the output delay of the driver model, which each deck gives",
+    ".param driver_delay=25n",
+    "vclock_en clock_en 0 pwl(0 0 0.5n 0 0.5001n {vddh})",
+    "vreset rst_n 0 pwl(0 0 100n 0 101n {vddh})",
+    "aclock_en [clock_en rst_n] [d_clock_en d_rst_n] clock_in",
+    ".model clock_in adc_bridge in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=10p fall_delay=10p",
+    "aclock_ring [d_clock_en d_clk_b] d_clk_b clock_ring",
+    ".model clock_ring d_nand rise_delay=31.25n fall_delay=31.25n",
+    "aclock d_clk_b d_clk clock_out",
+    ".model clock_out d_inverter rise_delay=1p fall_delay=1p",
+]
+
+
 # flat names of the row decoder's top-level lines in the macro
 DECODER_WIRES = ([f"xdecoder.{side}{index}" for side in ("pl", "ph") for index in range(4)]
                  + ["rwl_en_l", "wwl_en_l", "float_en_l"])
@@ -98,11 +122,7 @@ def macro_rig():
     """Sequencer, tile flops and kit 1.8 V buffers around the macro; the deck adds supply and driver model."""
     lines = ["* macro_rig: sequencer through d_cosim, kit 1.8 V buffers into the macro, output loads", HEADER,
              "vhigh vddh 0 {vddh}", "",
-             "* tile clock and reset",
-             "vclk clk 0 pulse(0 {vddh} 31.25n 1n 1n 30.25n 62.5n)",
-             "vreset rst_n 0 pwl(0 0 100n 0 101n {vddh})",
-             "aclock [clk rst_n] [d_clk d_rst_n] clock_in",
-             ".model clock_in adc_bridge in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=10p fall_delay=10p",
+             *TILE_CLOCK,
              "", "* sequencer and tile stand-in, ports in module order, buses most significant bit first"]
     outputs = " ".join(f"d_{name}" for name in DRIVER_OUTPUTS)
     lines.append(f"adriver [d_clk d_rst_n] [{outputs}] driver")
@@ -127,20 +147,20 @@ def macro_rig():
 
 
 # whole-macro decks: title, whether the deck brings the periphery itself, supply source and run length
-# Each run ends 55 ns after the driver's done, which falls at the same time at every corner because the
-# sequence is counted in clock periods.
+# Each run ends 55 ns after the driver's done reaches the analog side (driver_delay after its clock edge), which
+# falls at the same time at every corner because the sequence is counted in clock periods.
 PERIPHERY = ["level_down", "periphery_header", "rowdec_predecode", "rowdec_row", "write_driver", "read_column"]
 MACRO_DECKS = {
     "function": ("sram16x16 function: every row written with its own word, every row read back", False,
-                 ["vsupply supply 0 {vdd}"], "16.9u"),
+                 ["vsupply supply 0 {vdd}"], "16.925u"),
     "march": ("sram16x16 march: checkerboard then inverse on rows 0, 7, 8 and 15 at 2 MHz", False,
-              ["vsupply supply 0 {vdd}"], "8.9u"),
+              ["vsupply supply 0 {vdd}"], "8.925u"),
     "sleep": ("sram16x16 sleep: pattern written, 10 us asleep at the retention supply, wake and read back", False,
               ["* The supply drops only after asleep is set (about 3.0 us) and is back before the wake",
                "* at about 13.8 us; the measurement fails the run if asleep does not cover the low supply.",
-               "vsupply supply 0 pwl(0 {vdd} 3.2u {vdd} 3.3u {vret} 13.3u {vret} 13.4u {vdd})"], "16.6u"),
+               "vsupply supply 0 pwl(0 {vdd} 3.2u {vdd} 3.3u {vret} 13.3u {vret} 13.4u {vdd})"], "16.625u"),
     "array_rows": ("sram_array rows: checkerboard then inverse on rows 0 and 15 at 2 MHz, drawn array with the "
-                   "periphery as schematic", True, ["vsupply supply 0 {vdd}"], "4.9u"),
+                   "periphery as schematic", True, ["vsupply supply 0 {vdd}"], "4.925u"),
 }
 WAVES = (["vdd", "rst_n", "sleep", "asleep", "strobe", "done", "unknown"] + [f"dout{column}" for column in range(COLUMNS)]
          + [f"expected{column}" for column in range(COLUMNS)])
@@ -164,11 +184,13 @@ def macro_deck(name):
     # levels above the leaves, which no configuration lists
     lines += [".include $ROOT/circuits/row_decoder.sp", ".include $ROOT/circuits/sram16x16.sp",
               ".include $ROOT/benches/macro_rig.inc",
-              f'.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/{name}.vvp"] delay=20p',
+              f'.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/{name}.vvp"] '
+              'delay={driver_delay}',
               "", *supply, "rsupply supply vdd 10", "",
-              "* Looser absolute tolerances and a 20 ns step limit take a third of the Newton iterations",
-              "* (march at tt: 81.6 against 83.4 ns access, no bit error either way).",
-              ".options klu bypass=1 abstol=1e-10 vntol=1e-4 chgtol=1e-13",
+              "* Looser absolute tolerances and a 20 ns step limit take a third of the Newton iterations. chgtol is",
+              "* 4e-14: with the digital clock nothing else bounds the step, and 1e-13 let the read bit line's",
+              "* discharge run 6% slow (march at tt, 91.3 against 86.0 ns with the kit's tolerances and a 2 ns step).",
+              ".options klu bypass=1 abstol=1e-10 vntol=1e-4 chgtol=4e-14",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               *wrapped("save", WAVES),
               "* No operating point: the sequencer outputs are unknown until the first clock edge, which left the",
