@@ -516,10 +516,11 @@ cload_header sleep 0 12f
 .meas tran held_flt0 max par('v(flt0)*(v(hold)>0.3)') from=2.5u to=4.6u
 .meas tran held_peak_mv param='1e3*max(max(max(max(max(held_rwl5, held_wwl5), held_flt5), held_rwl0), held_wwl0), held_flt0)'
 * dout of a column that last read a one, gated off by hold while vddp stays up
-* The window opens one phase after hold rises at 2.85 us, so that the fall of dout is not counted,
-* and counts only while hold is above 90% of vdd, so that the release of dout as hold falls is not
-* counted either (at fs_cold dout is at 257 mV by the time hold has fallen to 0.3 V).
-.meas tran dout_held_peak_mv max par('1e3*v(dout0)*(v(hold)>0.9*v(vdd))') from=2.92u to=4.6u
+* The window opens 70 ns after hold rises at 2.875 us (the clock edge at 2.85 us and the driver's
+* 25 ns), so that the fall of dout is not counted, and counts only while hold is above 90% of vdd, so
+* that the release of dout as hold falls is not counted either (at fs_cold dout is at 257 mV by the
+* time hold has fallen to 0.3 V).
+.meas tran dout_held_peak_mv max par('1e3*v(dout0)*(v(hold)>0.9*v(vdd))') from=2.945u to=4.6u
 .meas tran wake_rwl_rise trig v(o_read_strobe) val='vddh/2' rise=3 targ v(rwl5) val='0.9*vdd' rise=2
 .meas tran t_rwl_rise_after_wake_ns param='wake_rwl_rise*1e9'
 

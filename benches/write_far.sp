@@ -17,7 +17,8 @@ vodd odd_src 0 pwl(0 {vddh} 725n {vddh} 726n 0 1037.5n 0 1038.5n {vddh})
 .control
 set num_threads=1
 save v(vdd) v(vvdd15) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb) v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb) v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q) v(xcell8.qb) v(xcell9.q) v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb) v(xcell12.q) v(xcell12.qb) v(xcell13.q) v(xcell13.qb) v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb)
-tran 0.5n 1350n 0 2n
+* a 5 ns step limit, since each write is timed by interpolation (at tt 177.2 ns against 176.8 ns with 2 ns)
+tran 0.5n 1350n 0 5n
 
 * window edges
 let high = 0.9 * v(vdd)
@@ -72,8 +73,7 @@ let row_back = row_back | (v(xcell13.q) lt high) | (v(xcell13.qb) gt low)
 let row_back = row_back | (v(xcell14.q) gt low) | (v(xcell14.qb) lt high)
 let row_back = row_back | (v(xcell15.q) lt high) | (v(xcell15.qb) gt low)
 
-* first settled point after the last unsettled one in each window, from its P0
-* The later point is taken so that the step limit can only lengthen a write.
+* first settled point after the last unsettled one in each window
 let index = vector(length(time))
 let k1 = vecmax(index * bit_one * (time lt 412.5n)) + 1
 let k2 = vecmax(index * bit_zero * (time ge 412.5n) * (time lt 725n)) + 1
@@ -82,10 +82,43 @@ let k4 = vecmax(index * row_back * (time ge 1037.5n)) + 1
 if k4 > last
   let k4 = last
 end
-let t_bit_one = (time[k1] - 100n) * 1e9
-let t_bit_zero = (time[k2] - 412.5n) * 1e9
-let t_row_flip = (time[k3] - 725n) * 1e9
-let t_row_back = (time[k4] - 1037.5n) * 1e9
+
+* Each write ends where the last of its nodes crosses its level (0.9 vdd on the way up, 0.1 vdd on the way
+* down), interpolated between the last unsettled point and the first settled one, so that the write time does
+* not grow by up to a step. Every node that is still unsettled at the earlier point crosses between the two.
+set bit_nodes = ( vvdd15 xcell0.q xcell0.qb )
+set row_nodes = ( vvdd15 xcell0.q xcell0.qb xcell1.q xcell1.qb xcell2.q xcell2.qb xcell3.q xcell3.qb xcell4.q xcell4.qb xcell5.q xcell5.qb xcell6.q xcell6.qb xcell7.q xcell7.qb xcell8.q xcell8.qb xcell9.q xcell9.qb xcell10.q xcell10.qb xcell11.q xcell11.qb xcell12.q xcell12.qb xcell13.q xcell13.qb xcell14.q xcell14.qb xcell15.q xcell15.qb )
+foreach window 1 2 3 4
+  let k = k$window
+  let before = k - 1
+  let settled = time[before]
+  if k > 1
+    if $window < 3
+      set nodes = ( $bit_nodes )
+    else
+      set nodes = ( $row_nodes )
+    end
+    foreach node $nodes
+      let a = v($node)[before]
+      let b = v($node)[k]
+      let level = low[k]
+      if b > half
+        let level = high[k]
+      end
+      if (a - level) * (b - level) < 0
+        let cross = time[before] + (level - a) / (b - a) * (time[k] - time[before])
+        if cross > settled
+          let settled = cross
+        end
+      end
+    end
+  end
+  let settled$window = settled
+end
+let t_bit_one = (settled1 - 100n) * 1e9
+let t_bit_zero = (settled2 - 412.5n) * 1e9
+let t_row_flip = (settled3 - 725n) * 1e9
+let t_row_back = (settled4 - 1037.5n) * 1e9
 
 * A window that ends unsettled, or starts settled because the write before it
 * failed, counts as a write that never completes.

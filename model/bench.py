@@ -25,6 +25,8 @@ SUPPLY_STEP = 0.05
 HEADER_DROP = 0.02
 # reset, periphery wake and the tail after done, then one access period per read or write
 TRANSISTOR_SETTLE_NS = 860
+# the rig's driver_delay: every sequencer output, done among them, reaches the macro this long after its clock edge
+DRIVER_DELAY_NS = 25
 TRANSISTOR_ACCESS_NS = 500
 CLOCK_NS = 62.5
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -495,7 +497,7 @@ def retention_deck(header, netlist, supplies):
 
 
 def transistor_stop_ns(ops):
-    stop = TRANSISTOR_SETTLE_NS
+    stop = TRANSISTOR_SETTLE_NS + DRIVER_DELAY_NS
     for line in pathlib.Path(ops).read_text().splitlines():
         words = line.split("#")[0].split()
         if not words:
@@ -521,7 +523,9 @@ def transistor_deck(header, netlist, extra):
         ".options klu bypass=1",
         *CONTROL_HEAD,
         "save vdd rst_n strobe done unknown " + " ".join(f"dout{k} expected{k}" for k in range(16)),
-        f"tran 5n {transistor_stop_ns(OPS)}n uic",
+        # A 2 ns step limit: with the tile clock made in the digital domain nothing else bounds the step, and
+        # the 5 ns of the print step alone read the compared access 4.8 ns early (81.0 against 85.8 ns at 1 ns).
+        f"tran 5n {transistor_stop_ns(OPS)}n 0 2n uic",
         "wrdata read.txt vdd rst_n strobe done unknown " + " ".join(f"dout{k} expected{k}" for k in range(16)),
         ".endc",
         ".end",

@@ -260,7 +260,8 @@ def test_write_floor_stops_at_the_first_failure():
 def test_transistor_run_covers_every_access(tmp_path):
     ops = tmp_path / "ops.txt"
     ops.write_text("# comment\nwrite 7 a5c3\nread 7\nidle 3\nwrite 7 5a3c  # again\nread 7\n")
-    assert bench.transistor_stop_ns(ops) == bench.TRANSISTOR_SETTLE_NS + 4 * bench.TRANSISTOR_ACCESS_NS + 187.5
+    assert bench.transistor_stop_ns(ops) == (bench.TRANSISTOR_SETTLE_NS + bench.DRIVER_DELAY_NS
+                                             + 4 * bench.TRANSISTOR_ACCESS_NS + 187.5)
     ops.write_text("write 7 a5c3\nsleep\nread 7\n")
     with pytest.raises(bench.BenchError):
         bench.transistor_stop_ns(ops)
