@@ -89,8 +89,11 @@ second entry of each (periphery_header_polarity_drawn, read_buffer_standard_vt_s
 standard-Vt M7 moves the model's read current from 953 to 241 nA at tt, but the model follows it, since the model
 and the transistor read share the drawn cell.
 
-The whole run takes 286.3 CPU-minutes, above the 150 we aim for, so a CI machine with 2 cores would need over two
-hours. Most of it is the twenty whole-macro transients. What was tried and measured is in doc/design_notes.md under
+The whole run took 286.3 CPU-minutes in that run. With the tile clock made in the digital domain, the CI run of
+96145e4 (clean clone, empty HOME, 8 quiet cores; same verdicts) took 232.1 CPU-minutes and 35 minutes, still above
+the 150 we aim for, about 116 minutes on a CI machine with 2 cores. Its read figures are within 1.2% of runs with
+the kit's tolerances, except the first read after the wake at ss_cold (151.1 against 145.1 ns), and the tables
+above keep the figures of b101619 until the next clean run. Most of it is the twenty whole-macro transients. What was tried and measured is in doc/design_notes.md under
 Benches, and the item stays open in signoff/pending. The range crossings (`make crossings`) and the extracted line
 loads against the first estimates are in the same notes.
 

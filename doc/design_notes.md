@@ -310,7 +310,8 @@ reset release on.
 **Digital tile clock broke the cosimulation.** A d_osc clock in place of the analog pulse removed the clock edges as
 breakpoints and cut the time points by a third, but on the extracted array ngspice stopped at the first clock edge
 with "time reversal in Icarus Shim VPI" (array_rows at tt), because the analog solver stepped back across an event
-that Icarus had already taken. The benches keep the analog clock.
+that Icarus had already taken. The benches keep the analog clock. The clock is now digital after all; the note
+Digital tile clock, second attempt, below says why that first attempt failed and what differs.
 
 **Operating point of the whole macro.** Before the first clock edge every sequencer output is unknown, so the bridges
 put the 1.8 V buffers at mid-rail and the whole periphery started from a hard operating point: 1,163 Newton
@@ -352,6 +353,7 @@ Newton iterations of the march at tt by a third (20,308 against 30,386) and its 
 CPU-seconds, both runs side by side by hand on the march deck of dad9abf). The march read no bit wrong either way,
 and its access grew from 81.6 to 83.4 ns, which errs on the slow side. reltol stays at 1e-3. The four whole-macro
 decks are now written by tools/gen_netlists.py from one template, and each run ends 55 ns after the driver's done.
+chgtol is now 2e-14 (Charge tolerance once the clock is digital, below).
 
 **CI cost out of reach.** The CI run of a14be64 (8 cores, both configurations SIGNOFF PASS) took 68 minutes and 430
 CPU-minutes, against 150 CPU-minutes aimed at. Its run folders give the time of each bench (wall time of each
@@ -496,6 +498,126 @@ rises 8.4%, from 176.3 to 191.0 ns, and one sample sets it: in sample 13 the lon
 way as the read (write_far without mismatch, `signoff sim` by hand at commit 1193d1b, a 2 ns step): 220.0 ns with the decoder and
 level-downs schematic, 222.0 ns with the level-downs drawn, 224.0 ns with every leaf drawn, and 222.0 ns with the
 drawn slices' wire on the enables left out, so the restore starts a little later with the drawn float_en path.
+
+**Digital tile clock, second attempt.** The tile clock is now made in the digital domain of ngspice: a d_nand
+whose output feeds back to one of its inputs through 31.25 ns, started by an enable that rises at 0.5 ns, and an
+inverter after it (benches/macro_rig.inc, and the same in control_smoke). Its rising edges fall at 31.76 ns and
+every 62.5 ns after, where the analog pulse crossed the bridge's threshold. Two attempts before it voided runs with
+"time reversal in Icarus Shim VPI": the d_osc clock above, and a clock made inside Icarus (a tile module with its
+own clock and no inputs from ngspice), which ran the march at tt in 232 against 399 CPU-seconds but left the march
+at ss_cold unmeasured. The cause is the same in both. d_cosim gives Icarus the time of each analog step that
+ngspice accepts, and an output that changes is scheduled at the event plus the driver's output delay, then 20 ps.
+When a step of up to 20 ns passes a clock edge, that output time lies before the end of the step, so d_cosim cuts
+the step back to it; if the retried step is rejected (truncation error or Newton), ngspice resumes from a time
+before the one Icarus has already reached. What differs now: the driver's output delay is 25 ns, longer than the
+20 ns step limit, so every output is due after the end of the step in which its edge was seen, and d_cosim never
+cuts a step back. No run of the CI runs of 7d31b36 and 96145e4 printed the error (nor the earlier warning of an
+impossible delay at reset). The macro sees every sequencer output 25 ns after its edge, with the phases between
+outputs unchanged, and the measurements time each access from the strobe, which comes through the same delay;
+each run ends 25 ns later. In control_smoke the held-dout window, a fixed time, moved by the same 25 ns (below).
+
+**Charge tolerance once the clock is digital.** With the clock's breakpoints gone nothing but the truncation error
+bounds the step between the sequencer's edges, and chgtol = 1e-13 let the read bit line's discharge run slow. The
+reference is each deck with the kit's tolerances and a 2 ns step limit (ngspice by hand on the decks of 7d31b36,
+run side by side, four runs at once on the 8 cores; CPU-seconds from ngspice's rusage or time):
+
+| deck, corner | reference | analog clock, chgtol 1e-13 (CI run of b101619) | digital, 1e-13 | digital, 4e-14 | digital, 2e-14 (kept) |
+|---|---|---|---|---|---|
+| march, tt | 85.98 ns | 92.00 ns (+7.0%) | 91.27 ns | 86.36 ns | 85.94 ns |
+| march, ss_cold | 144.33 ns | 149.33 ns (+3.4%) | 153.39 ns | 145.44 ns | 144.08 ns |
+| function, tt | 85.19 ns | | | 85.07 ns | 85.33 ns |
+| function, ss_cold | 141.38 ns | | | 148.19 ns (+4.8%) | 143.05 ns (+1.2%) |
+| sleep, ss_cold, access | 145.11 ns | 145.00 ns | | 149.84 ns (+3.3%) | 146.60 ns (+1.0%) |
+| sleep, ss_cold, wake | 832.4 ns | 832.7 ns | | 836.7 ns | 833.9 ns |
+| array_rows, tt | 81.93 ns | 87.76 ns (+7.1%) | | 81.61 ns | 81.87 ns |
+| march at tt: accepted time points | | 5,111 | | 2,220 | 2,862 |
+| march at tt: CPU-seconds, four runs side by side | | 361 | 176 | 202 | 254 |
+
+No deck read a bit wrong in any of these runs. So the analog clock's many forced points hid most of the error of
+chgtol = 1e-13, and the figures of the runs before this one were up to 7% slow at tt. At 4e-14 every read but one
+is within 1.5 ns of the reference; the first read of function and sleep at ss_cold (the first after the writes and
+after the wake) ran 4.8% and 3.3% slow. chgtol = 3e-14 left it 2.9% and 2.0% slow, and 4e-14 with a 10 ns step
+limit 1.1% and 2.1%, with more time points than 2e-14 in the sleep deck (2,489 against 2,054). The decks keep
+2e-14, a tightening of the tolerance the notes recorded before, within 1.2% of the reference on every deck above.
+Newton's per-point cost is unchanged. Other settings measured on the march with the digital clock and chgtol 1e-13:
+a 10 ns step limit (89.10 and 150.91 ns), a 5 ns step limit (87.30 and 142.47 ns, single reads off by up to 4%), the
+new truncation-error scheme (no gain), Gear integration (accurate, 404 CPU-seconds at tt) and 1 ns bridge edges in
+place of 200 ps (no gain); chgtol = 1e-14 (86.02 and 144.25 ns) cost 327 CPU-seconds at tt.
+
+**Transistor read of the model bench.** The model bench's transistor read keeps the kit's tolerances, and its step
+was bounded by the clock's breakpoints and the 5 ns print step. With the digital clock the compared access read
+81.02 ns against 85.78 ns with a 1 ns step limit and 85.86 ns with 2 ns (ngspice by hand on the bench's deck of
+7d31b36 at tt), and model_agreement moved from 0.18% to 5.9%. The deck now takes a 2 ns step limit (200
+CPU-seconds). In the CI run of 7d31b36 it also ended before the driver's done, since its stop, counted from the
+operations, did not yet add the driver's 25 ns.
+
+**Held dout window in control_smoke.** The CI run of 7d31b36 failed dout_held_low at ss_cold and fs_cold with
+194.5 mV. Its window is a fixed time, one phase after hold rises, and it had stayed at 2.92 us while hold now rises
+at 2.875 us, so it counted the fall of dout. The window opens at 2.945 us (0.39 mV at ss_cold by `signoff sim`).
+control_smoke keeps the kit's tolerances and now takes a 2 ns step limit: rwl_before_release at tt read 22.21 ns
+against 22.51 ns with a 0.5 ns limit, and 24.62 ns with the 5 ns print step alone.
+
+**write_far back to back and by interpolation.** write_far's four accesses had 500 ns each, which a sequencer never
+leaves; they now follow each other as the sequencer can start them, five phases apart (P0 at 100, 412.5, 725 and
+1037.5 ns), and the run simulates 1350 ns instead of 2100. Each write was timed to the first settled point after
+the last unsettled one, so that the 2 ns step limit could only lengthen it, and the limit alone set 675 of the
+901 time points of a sample. Each write now ends where the last of its nodes crosses its level, interpolated
+between those two points, and the step limit is 5 ns. On the CI deck of 7d31b36, sample 1 at tt (ngspice by hand):
+
+| step limit, timing | accepted points | Newton iterations | row write |
+|---|---|---|---|
+| 2 ns, first settled point | 901 | 3,432 | 177.60 ns |
+| 2 ns, interpolated | 901 | 3,432 | 176.81 ns |
+| 5 ns, interpolated (kept) | 584 | 2,584 | 177.19 ns |
+| 10 ns, interpolated | 503 | 2,366 | 177.17 ns |
+
+Over 30 samples (`signoff sim`, write_far) the worst write is 178.60 ns at tt (179.44 in the CI run of b101619)
+and 246.33 ns at ss_cold (248.07, sigma 4.21 against 4.18), with no row error.
+
+**Whole-macro runs in flight.** `make signoff` starts every configuration at once and gives each a number of runs
+at once: 8 for sram16x16, 2 for sram_array and 2 for sram16x16_top, the drawn macro's configuration when it comes,
+and 1 for every other, each also at most the machine's core count. At most 12 whole-macro runs (about 19 GB at 1.6
+GB each) are then in flight on any machine, beside one run of each block configuration at about 0.45 GB. On 2
+cores at most 6 whole-macro runs are in flight (2, 2 and 2). The CI run of 96145e4 peaked at 19.3 GB 67 s in, with 16 ngspice runs in flight,
+sampled every 5 s.
+
+**CI cost with the digital clock.** The CI run of 96145e4 (clean clone, empty HOME, 8 cores with nothing else
+running, every configuration SIGNOFF PASS and sram16x16 SIGNOFF OPEN on its listed faults alone) took 35 minutes and
+232.1 CPU-minutes, against 286.3 for the run of b101619, and stays above the 150 aimed at, about 116 minutes on 2
+cores. The CI run of 7d31b36, with chgtol 4e-14 and write_far at a 2 ns step, took 198.8 CPU-minutes, but failed
+two rows (above) and read up to 4.8% slow, so it is no best figure. Wall time of each run, summed, from the run
+folders of the run of 96145e4 (277.9 minutes in all, against 362.9 for b101619, in parentheses):
+
+| bench | runs | minutes |
+|---|---|---|
+| function | 5 | 70.9 (91.7) |
+| march | 5 | 36.7 (49.8) |
+| write_far | 150, and 5 in each of bitcell10t, write_driver, row_decoder and level_down | 35.1, 3.5, 3.3, 3.5 and 3.1 (58.3, 4.3, 4.5, 4.8 and 4.9) |
+| sleep | 5 | 22.4 (56.5) |
+| array_rows (sram_array) | 5 | 20.6 (27.5) |
+| faults (simulated part) | 67 | 19.4 (22.8) |
+| column_read | 85, and 5 in each of read_column and level_down | 10.6, 1.5 and 1.9 (6.8, 1.5 and 1.5) |
+| hold_snm | 1,400 | 8.7 (7.6) |
+| control_smoke | 5 | 8.0 (7.1) |
+| retention | 3 | 7.3 (6.3) |
+| periphery_wake | 5, and 5 in periphery_header | 1.9 and 5.1 (1.5 and 5.2) |
+| write_float | 1 | 0.4 (0.3) |
+
+model, logic and flow are commands and are not in the table. The longest single run was function at ff_hot, 14.6
+minutes, which bounds the wall time on many cores. Each configuration ended, in minutes from the start of .ci/run:
+sram16x16 35.1, sram_array 12.7, periphery_header 3.1, level_down 3.0, bitcell10t 2.2, row_decoder 2.2,
+write_driver 2.1 and read_column 1.2. The whole-macro transients are still 150.6 of the 277.9 summed minutes: a read
+access costs 110 to 170 time points at chgtol 2e-14, an idle period 3, and each run spends about 20 s expanding the
+kit's subcircuits before its analysis. The cost stays open in signoff/pending.
+
+**First read after the wake at ss_cold.** In the CI run of 96145e4 the sleep bench at ss_cold reads its first read
+after the wake in 151.08 ns against 145.11 ns with the kit's tolerances and a 2 ns step (+4.1%; wake 838.3 against
+832.4 ns). The same deck by hand with a start-up file holding only ngbehavior=hsa read 146.60 ns, and `signoff sim`
+reproduces 151.08 ns, so the figure moves with settings that change no model. All sixteen outputs fall together in
+that read, and the run takes one 9 ns step (134.4 to 143.4 ns) across the point where their fall starts in the
+reference (about 136 ns). The figure errs on the slow side and its rows are met, but it misses the 2% asked of this
+work; the next lever is abstol (1e-10 in the whole-macro decks against the kit's 1e-12), not yet measured, since the
+runs of abstol 1e-11 and 1e-12 were stopped unfinished when this session ended.
 
 ## Layout
 
