@@ -26,7 +26,8 @@ HEADER_DROP = 0.02
 # reset, periphery wake and the tail after done, then one access period per read or write
 TRANSISTOR_SETTLE_NS = 860
 # the rig's driver_delay: every sequencer output, done among them, reaches the macro this long after its clock edge
-DRIVER_DELAY_NS = 25
+DRIVER_DELAY_NS = float(re.search(r"^\.param driver_delay=([0-9.]+)n$", (ROOT / "benches/macro_rig.inc").read_text(),
+                                  re.M).group(1))
 TRANSISTOR_ACCESS_NS = 500
 CLOCK_NS = 62.5
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
