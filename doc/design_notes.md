@@ -616,8 +616,51 @@ after the wake in 151.08 ns against 145.11 ns with the kit's tolerances and a 2 
 reproduces 151.08 ns, so the figure moves with settings that change no model. All sixteen outputs fall together in
 that read, and the run takes one 9 ns step (134.4 to 143.4 ns) across the point where their fall starts in the
 reference (about 136 ns). The figure errs on the slow side and its rows are met, but it misses the 2% asked of this
-work; the next lever is abstol (1e-10 in the whole-macro decks against the kit's 1e-12), not yet measured, since the
-runs of abstol 1e-11 and 1e-12 were stopped unfinished when this session ended.
+work. The lever was abstol (1e-10 in the whole-macro decks against the kit's 1e-12), measured in the next note,
+and the decks now take the kit's 1e-12.
+
+**Absolute tolerance back to the kit's.** The whole-macro decks now take abstol = 1e-12, the kit's and ngspice's
+default, in place of 1e-10. With 1e-10 the first read after the wake at ss_cold read 151.08 ns, 4.1% slow. The
+figures below come from ngspice by hand on the CI decks of 96145e4 with only abstol changed, under the start-up file
+that `signoff sim` writes (function and march eight runs side by side, sleep three; user CPU-seconds from
+/usr/bin/time). The reference is the same deck with the kit's tolerances and a 2 ns step limit (Charge tolerance
+table above):
+
+| deck, corner | reference | abstol 1e-10 | abstol 1e-12 (kept) | CPU-seconds, 1e-10 and 1e-12 |
+|---|---|---|---|---|
+| function, tt | 85.19 ns | 85.33 ns | 85.17 ns | 594 and 636 |
+| function, ss_cold | 141.38 ns | 143.62 ns (+1.6%) | 141.33 ns | 556 and 585 |
+| march, tt | 85.98 ns | 85.85 ns | 85.87 ns | 302 and 320 |
+| march, ss_cold | 144.33 ns | 144.57 ns | 145.65 ns (+0.9%) | 284 and 293 |
+| sleep, ss_cold, first read after the wake | 145.11 ns | 151.08 ns (+4.1%) | 146.01 ns (+0.6%) | 210 and 220 |
+| sleep, ss_cold, wake | 832.4 ns | 838.3 ns | 833.3 ns | |
+
+abstol = 1e-11 gave 149.35 ns and 836.6 ns. On the regenerated decks, `signoff sim` gave 146.01 and 833.3 ns for
+the sleep at ss_cold, 85.79 and 767.3 ns for the sleep at tt (85.89 and 767.2 in the CI run of 96145e4) and 81.71 ns
+for array_rows at tt (reference 81.93 ns). No run read a bit wrong. Every figure is now within 1% of the
+reference, for 3 to 7% more CPU time. The Newton iterations hardly change (march at tt 14,340 against 14,153), so
+the tighter current tolerance mostly moves where the steps fall, not how many there are.
+
+**Where the time points of an access go.** In the function run at tt (CI run of 96145e4) a read access of 500 ns
+takes about 170 accepted points. They come in six clusters, one at each half-phase edge where a macro input moves,
+of 20 to 30 points each: about 14 steps within the first nanosecond, while the tile's 1.8 V buffers and the
+level-downs switch, then steps of 1 to 1.5 ns for about 25 ns while the 0.6 V periphery and the lines settle, then
+steps doubling up to the 20 ns limit. An edge that moves only a measured output (strobe) costs 4 points. In the
+march at tt, one Newton iteration takes 11.7 ms of device evaluation and 5.9 ms of factoring (ngspice's rusage), 4.1
+iterations a tried point, and 18% of the tried points are rejected by the truncation error. The kit's transistors
+carry a body resistor network (rbodymod = 1) and source and drain resistance, so each brings internal nodes: the
+macro has about 20,400 equations for 3,600 transistors. The points of the clusters follow the circuit's own edges
+within the tolerances above; the earlier notes measured the looser settings and what they cost in accuracy.
+
+**Tile buffers left out, tried.** The benches drive each macro input through a kit sky130_fd_sc_hd__buf_2 at 1.8 V,
+as the tile does. With the buffers replaced by the bridges alone (100 ps edges), the march at tt took 280 against
+302 CPU-seconds (-7%) and 2,547 against 2,863 accepted points, and read 85.82 against 85.85 ns (ngspice by hand on
+the CI deck of 96145e4, after the runs above). The buffers stay, since they are the tile's drivers that the macro
+sees (design review, first cut: the inverting drivers).
+
+**Runs side by side.** The march at tt took 315 CPU-seconds alone on the quiet machine and 302 with seven other
+whole-macro runs beside it (ngspice by hand, same deck), so the CPU-minutes of a CI run on 8 cores are what the same
+run costs on 2: the memory traffic of eight runs in flight does not slow them.
 
 ## Layout
 
