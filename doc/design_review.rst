@@ -103,7 +103,8 @@ signoff/sram16x16.toml``.
    * - CI took 182 CPU-minutes before the layout and its extracted benches were added
      - major
      - step limits and saved vectors per deck, looser tolerances and no operating point in the whole-macro decks,
-       smaller block benches (a digital tile clock was tried and reverted, because it voided the cosimulation)
+       smaller block benches (the first digital tile clocks voided the cosimulation; the one of finding 34 below
+       holds)
      - the CPU time printed at the end of .ci/run
    * - write_far left out the drawn cell's storage-node wire (2.1 fF on q, 3.8 fF on qb); with it, 30 samples at
        ss_cold wrote in up to 255.7 ns
@@ -244,3 +245,36 @@ signoff/sram16x16.toml``.
      - major
      - make signoff holds sram16x16 to 8 runs, sram_array to 2 and every other configuration to 1
      - the CI run of commit b101619 (peak memory in the design notes, Benches)
+   * - Finding 34: a CI machine may have 2 cores and 120 minutes a run; the clean run of 249b1dd took 269.4
+       CPU-minutes, and an idle tile-clock period cost about 40 time points after the analog clock's edge corners
+     - major
+     - the tile clock made in the digital domain of ngspice, with the driver's output delay (25 ns) above the 20 ns
+       step limit so that d_cosim never cuts a step back; write_far back to back, timed by interpolation with a
+       5 ns step limit. The run is still above 150 CPU-minutes; the levers tried and their cost are in the design
+       notes (Benches), and the item stays open in signoff/pending with its best figure
+     - the CPU time printed at the end of .ci/run (CI run of 12b5f64, cost table in the design notes) and the
+       ci_cost row of signoff/pending
+   * - Finding 36: the cost work aimed at 200 CPU-minutes while the margins and the top cell each add to the run
+     - major
+     - the cost work aims at 150 CPU-minutes and each later piece of work at most 25 more; the design notes give
+       each bench's cost from the clean run
+     - the cost table of the CI run of 12b5f64 in the design notes (Benches) and the ci_cost row of signoff/pending
+   * - Finding 37: every configuration starts at once with every core, so 13 whole-macro runs of 1.6 GB could be
+       in flight, and the top cell's configuration would add five
+     - major
+     - make signoff gives sram16x16 8 runs at once, sram_array 2, sram16x16_top 2 and every other configuration
+       1, each at most the core count: at most 12 whole-macro runs at any core count
+     - Makefile (CONFIG_JOBS) and the peak memory of the CI run of 12b5f64 in the design notes (Benches)
+   * - With the clock's breakpoints gone, chgtol = 1e-13 read the march at tt 6% slow, and abstol = 1e-10 the first
+       read after the wake at ss_cold 4.1% slow, against the same decks with the kit's tolerances and a 2 ns step
+     - major
+     - chgtol = 2e-14 and the kit's abstol = 1e-12: every read and wake of function, march, sleep and array_rows
+       within 1% of the reference at tt and ss_cold
+     - by-hand reference runs in the design notes (Benches, Charge tolerance and Absolute tolerance); march and
+       sleep (rows read_access and wake_read)
+   * - With the driver's 25 ns output delay, the model bench's transistor read ended before the driver's done and
+       control_smoke's fixed held-dout window counted the fall of dout (CI run of 7d31b36)
+     - major
+     - the transistor read's stop adds the driver delay, read from the rig's driver_delay parameter, and
+       control_smoke's window opens at 2.945 us, after hold rises with the delay
+     - model (row model_agreement), control_smoke (row dout_held_low)

@@ -32,8 +32,8 @@ doc/design_review.rst and the failures met while sizing it in doc/design_notes.m
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit b101619 on 2026-12-24, on
-this machine (8 cores, nothing else running), in 43 minutes and 286.3 CPU-minutes. bitcell10t, sram_array,
+The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit 12b5f64 on 2026-12-24, on
+this machine (8 cores, nothing else running), in 32.5 minutes and 219.4 CPU-minutes. bitcell10t, sram_array,
 read_column, write_driver, row_decoder, level_down and periphery_header ended SIGNOFF PASS. sram16x16 ended SIGNOFF
 OPEN, because its failed items are listed in signoff/pending: two planted faults whose first entries no longer
 reach the drawn blocks (see below). Every leaf block is drawn and extracted (doc/layout.md): the array, the read
@@ -49,35 +49,35 @@ periphery. signoff labels a row "on the schematic" whenever any cell of its benc
 |---|---|---|---|---|
 | function, every row written and read back | 0 bits | 0 bits | all five corners | every leaf extracted |
 | checkerboard on rows 0, 7, 8 and 15 at 2 MHz | 0 bits | 0 bits | all five corners | every leaf extracted |
-| read access time, slowest read of the march | 200 ns | 149.3 ns | ss_cold, 0 C | every leaf extracted |
+| read access time, slowest read of the march | 200 ns | 145.7 ns | ss_cold, 0 C | every leaf extracted |
 | array_checkerboard, rows 0 and 15 of the drawn array | 0 bits | 0 bits | all five corners | extracted array |
 | DRC (KLayout and Magic), LVS, extraction of every leaf block | clean, match | clean, match | | layout |
 | hold SNM at 0.4 V, mean minus 3 sigma of 100 samples | at least 40 mV | 46.7 mV | fs_cold at 70 C | extracted cell |
 | hold SNM at 0.3 V (stretch) | at least 20 mV | -4.1 mV, missed | fs_cold at 70 C | extracted cell |
-| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 248.1 ns (mean 235.3, sigma 4.2 ns) | ss_cold, 0 C | extracted cells and periphery |
-| cell_write_far, sixteen extracted cells, no mismatch | 250 ns | 219.9 ns | ss_cold, 0 C | extracted cells |
-| driver_write_far, sixteen extracted write drivers, no mismatch | 250 ns | 209.9 ns | ss_cold, 0 C | extracted drivers |
-| row_slice_write_far and predecode_write_far, no mismatch | 250 ns | 211.9 ns | ss_cold, 0 C | extracted row slice and predecoders |
-| level_down_write_far and level_down_x4_write_far, no mismatch | 250 ns | 211.7 ns | ss_cold, 0 C | extracted level-downs |
+| write of one bit and of the whole row on row 15, 30 samples | 250 ns | 246.3 ns (mean 233.8, sigma 4.1 ns) | ss_cold, 0 C | extracted cells and periphery |
+| cell_write_far, sixteen extracted cells, no mismatch | 250 ns | 218.1 ns | ss_cold, 0 C | extracted cells |
+| driver_write_far, sixteen extracted write drivers, no mismatch | 250 ns | 208.3 ns | ss_cold, 0 C | extracted drivers |
+| row_slice_write_far and predecode_write_far, no mismatch | 250 ns | 209.5 ns | ss_cold, 0 C | extracted row slice and predecoders |
+| level_down_write_far and level_down_x4_write_far, no mismatch | 250 ns | 211.8 ns | ss_cold, 0 C | extracted level-downs |
 | level_down_x2_read, a lone zero and a lone one, no mismatch | 200 ns | 127.6 ns | ss_cold, 0 C | extracted level_down_x2 |
 | header_wake, sleep release to vddp within 10% of vdd | 1500 ns | 224.2 ns | ss_cold, 0 C | extracted header |
 | pattern held 10 us asleep at 0.4 V, then read | 0 bits | 0 bits | all five corners | every leaf extracted |
-| sleep release to the first correct read | 1500 ns | 832.7 ns | ss_cold, 0 C | every leaf extracted |
+| sleep release to the first correct read | 1500 ns | 833.3 ns | ss_cold, 0 C | every leaf extracted |
 | retention current at 0.4 V, 27 C | 50 nA | 6.06 nA | tt | every leaf extracted |
 | retention current at 0.4 V, 70 C (no limit) | | 84.5 nA at tt, 591.5 nA at ff_hot | 70 C | every leaf extracted |
 | slowest column read of 20 mismatch samples | 200 ns | 157.2 ns | ss_cold, 0 C | extracted cells and periphery |
 | column_read_access, the extracted read column alone, no mismatch | 200 ns | 136.5 ns | ss_cold, 0 C | extracted read column |
 | slowest column read at fs and 70 C, 20 samples | 200 ns | 92.2 ns | fs_cold at 70 C | extracted cells and periphery |
 | single-bit write at fs_cold without the row float, over the write with it | at least 1.5 | 2.91 | fs_cold, 0 C | extracted cells and periphery |
-| dout while hold is high during the wake | 60 mV | 11.4 mV | fs_cold, 0 C | extracted columns and decoder |
-| model against transistors on read access at 0.6 V | 15% | 0.18% | tt | model and every leaf extracted |
+| dout while hold is high during the wake | 60 mV | 13.5 mV | fs_cold, 0 C | extracted columns and decoder |
+| model against transistors on read access at 0.6 V | 15% | 0.07% | tt | model and every leaf extracted |
 | sequencer bench around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | | logic (Icarus) |
 | sequencer through the OpenROAD flow: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 3.57 ns, 0.19 ns | slow and fast libraries | routed block |
 
-The read at ss_cold is 11.6 ns slower than with the decoder as schematic (137.7 ns), almost all of it in the drawn
-predecoder's wire on the decode path, and stays inside the 170 ns that we budget for it. The write's worst sample
-misses the 225 ns that we aim at, and its mean plus 4 sigma (251.9 ns) the 250 ns, while every sample meets the
-limit. Hold SNM misses the 48 mV aimed at by 1.3 mV. The trades and the attempts are in doc/design_notes.md under
+The read at ss_cold stays inside the 170 ns that we budget for it; the same deck with the kit's tolerances and a
+2 ns step reads 144.3 ns (design notes, Benches). The drawn predecoder's wire on the decode path made it slower than
+with the decoder as schematic (design notes, Layout). The write's worst sample misses the 225 ns that we aim at, and
+its mean plus 4 sigma (250.3 ns) the 250 ns, while every sample meets the limit. Hold SNM misses the 48 mV aimed at by 1.3 mV. The trades and the attempts are in doc/design_notes.md under
 Bitcell and Layout.
 
 Four faults are planted: the periphery header driven with the wrong polarity (retention_current), a standard-Vt
@@ -89,12 +89,11 @@ second entry of each (periphery_header_polarity_drawn, read_buffer_standard_vt_s
 standard-Vt M7 moves the model's read current from 953 to 241 nA at tt, but the model follows it, since the model
 and the transistor read share the drawn cell.
 
-The whole run took 286.3 CPU-minutes in that run. With the tile clock made in the digital domain, the CI run of
-96145e4 (clean clone, empty HOME, 8 quiet cores; same verdicts) took 232.1 CPU-minutes and 35 minutes, still above
-the 150 we aim for, about 116 minutes on a CI machine with 2 cores. Its read figures are within 1.2% of runs with
-the kit's tolerances, except the first read after the wake at ss_cold (151.1 against 145.1 ns), and the tables
-above keep the figures of b101619 until the next clean run. Most of it is the twenty whole-macro transients. What was tried and measured is in doc/design_notes.md under
-Benches, and the item stays open in signoff/pending. The range crossings (`make crossings`) and the extracted line
+The whole run took 219.4 CPU-minutes, above the 150 we aim for: about 110 minutes on a CI machine with 2 cores,
+since runs side by side cost no more CPU time. The tile clock is made in the digital domain, and each read and wake
+figure of the whole-macro benches that was checked against the same deck with the kit's tolerances and a 2 ns step
+(function and march at tt and ss_cold, sleep at ss_cold, array_rows at tt) is within 1% of it. Most of the run is the twenty whole-macro transients; what was tried and measured is in
+doc/design_notes.md under Benches, and the item stays open in signoff/pending. The range crossings (`make crossings`) and the extracted line
 loads against the first estimates are in the same notes.
 
 ![Hold butterfly](doc/hold_butterfly.png) ![March reads at ss_cold](doc/march_ss_cold.png)
@@ -132,7 +131,8 @@ make function
 
 It builds what the bench needs, extracts the drawn array, and simulates the whole macro with its sequencer at the
 typical corner: every row written with its own word and read back. It prints the bit errors and the slowest read
-access, and takes about 18 minutes on one core (17.5 minutes at tt in the CI run above, with the machine full).
+access, and takes about 12 minutes on one core (its transient took 636 CPU-seconds by hand with the present
+tolerances and seven other runs beside it; 14.3 minutes in the CI run above, whose start over-fills the machine).
 
 ## Integrating the macro
 

@@ -87,9 +87,10 @@ ready       ‾‾‾‾‾‾‾‾____________________________________________
 ## Timing and power
 
 Read access time is measured from the clock edge of P0 to the time when every dout bit is within 10% of vdd of its
-final value. Wake time is measured from the fall of sleep to the first read whose every bit is correct.
+final value. In the benches the sequencer's outputs and the strobe that marks P0 reach the macro through the same
+25 ns driver delay, so the access is timed from P0 as the macro sees it. Wake time is measured from the fall of sleep to the first read whose every bit is correct.
 
-The figures below come from one `bash .ci/run` in a clean clone of commit b101619 (2026-12-24). Seven
+The figures below come from one `bash .ci/run` in a clean clone of commit 12b5f64 (2026-12-24). Seven
 configurations ended SIGNOFF PASS and sram16x16 SIGNOFF OPEN, with two planted faults listed as misses (README,
 Results). Every leaf extracted means every drawn block, extracted, joined through the schematic top level, whose
 wire is an estimate in the benches until the top cell is drawn. Extracted cells and periphery means the drawn
@@ -99,17 +100,17 @@ bitcell extracted alone, with the rest of each line's wire in the bench, and the
 |---|---|---|---|---|
 | bit errors, every row written and read back | 0 | 0 | all five corners | every leaf extracted |
 | bit errors, checkerboard and inverse on rows 0, 7, 8 and 15 at 2 MHz | 0 | 0 | all five corners | every leaf extracted |
-| read access at 0.6 V | 200 ns | 149.3 ns (tt 92.0, ff_hot 74.4, sf_hot 85.9, fs_cold 112.8 ns) | ss_cold | every leaf extracted |
+| read access at 0.6 V | 200 ns | 145.7 ns (tt 85.9, ff_hot 73.5, sf_hot 83.4, fs_cold 112.2 ns) | ss_cold | every leaf extracted |
 | slowest of 20 mismatch samples, column read from the P0 edge | 200 ns | 157.2 ns | ss_cold | extracted cells and periphery |
-| write of both values on row 15, 30 mismatch samples | 250 ns | 248.1 ns (tt 179.4, ff_hot 167.6, sf_hot 186.7, fs_cold 191.0 ns) | ss_cold | extracted cells and periphery |
+| write of both values on row 15, 30 mismatch samples | 250 ns | 246.3 ns (tt 178.6, ff_hot 166.3, sf_hot 185.2, fs_cold 188.6 ns) | ss_cold | extracted cells and periphery |
 | hold SNM at 0.4 V, mean minus 3 sigma of 100 samples | 40 mV | 46.7 mV (fs_cold at 0 C 62.4, sf_hot at 0 C 106.4 mV) | fs_cold at 70 C | extracted cell |
 | hold SNM at 0.3 V, mean minus 3 sigma (stretch) | 20 mV | -4.1 mV, missed (fs_cold at 0 C 10.2 mV) | fs_cold at 70 C | extracted cell |
 | bit errors after 10 us asleep at 0.4 V | 0 | 0 | all five corners | every leaf extracted |
-| sleep release to the first correct read | 1500 ns | 832.7 ns | ss_cold | every leaf extracted |
+| sleep release to the first correct read | 1500 ns | 833.3 ns | ss_cold | every leaf extracted |
 | vddp back within 10% of vdd after sleep release | 625 ns | 231.1 ns | ss_cold | extracted header |
 | retention current at 0.4 V and 27 C | 50 nA | 6.06 nA | tt | every leaf extracted |
-| dout while hold is high in the wake | 60 mV | 11.4 mV | fs_cold | extracted columns and decoder |
-| model read access against the transistors at 0.6 V | 15% | 0.18% | tt | model and every leaf extracted |
+| dout while hold is high in the wake | 60 mV | 13.5 mV | fs_cold | extracted columns and decoder |
+| model read access against the transistors at 0.6 V | 15% | 0.07% | tt | model and every leaf extracted |
 
 ### Read access against supply and corner
 

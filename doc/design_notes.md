@@ -579,7 +579,7 @@ at once: 8 for sram16x16, 2 for sram_array and 2 for sram16x16_top, the drawn ma
 and 1 for every other, each also at most the machine's core count. At most 12 whole-macro runs (about 19 GB at 1.6
 GB each) are then in flight on any machine, beside one run of each block configuration at about 0.45 GB. On 2
 cores at most 6 whole-macro runs are in flight (2, 2 and 2). The CI run of 96145e4 peaked at 19.3 GB 67 s in, with 16 ngspice runs in flight,
-sampled every 5 s.
+sampled every 5 s, and the CI run of 12b5f64 at 19.1 GB 76 s in, with 16.
 
 **CI cost with the digital clock.** The CI run of 96145e4 (clean clone, empty HOME, 8 cores with nothing else
 running, every configuration SIGNOFF PASS and sram16x16 SIGNOFF OPEN on its listed faults alone) took 35 minutes and
@@ -661,6 +661,51 @@ sees (design review, first cut: the inverting drivers).
 **Runs side by side.** The march at tt took 315 CPU-seconds alone on the quiet machine and 302 with seven other
 whole-macro runs beside it (ngspice by hand, same deck), so the CPU-minutes of a CI run on 8 cores are what the same
 run costs on 2: the memory traffic of eight runs in flight does not slow them.
+
+**CI cost with the kit's abstol.** The CI run of 12b5f64 (clean clone, empty HOME, 8 cores with nothing else
+running; every configuration SIGNOFF PASS and sram16x16 SIGNOFF OPEN on its two listed faults alone, as before) took
+32.5 minutes and 219.4 CPU-minutes. The run of 96145e4, with abstol 1e-10, took 232.1; abstol 1e-12 costs 3 to 7%
+more in each whole-macro run measured by hand (above), so the 12.7 CPU-minutes between the two runs are the spread of
+the machine, not a saving. Wall time of each run, summed, from the run folders of the run of 12b5f64 (256.7 minutes
+in all, against 264.0 for 96145e4 counted the same way; the 277.9 above also counted each fault's outer run, whose
+inner runs are in the table; 96145e4 in parentheses):
+
+| bench | runs | minutes |
+|---|---|---|
+| function | 5 | 71.1 (70.9) |
+| march | 5 | 37.4 (36.7) |
+| write_far | 150, and 5 in each of bitcell10t, write_driver, row_decoder and level_down | 31.4, 4.5, 4.0, 3.9 and 4.1 (35.1, 3.5, 3.3, 3.5 and 3.1) |
+| array_rows (sram_array) | 5 | 21.3 (20.6) |
+| sleep | 5 | 20.9 (22.4) |
+| faults (simulated part) | 67 | 16.2 (19.4) |
+| hold_snm | 1,400 | 8.4 (8.7) |
+| column_read | 85, and 5 in each of read_column and level_down | 8.3, 2.1 and 2.0 (10.6, 1.5 and 1.9) |
+| control_smoke | 5 | 7.5 (8.0) |
+| retention | 3 | 5.5 (7.3) |
+| periphery_wake | 5, and 5 in periphery_header | 1.5 and 6.0 (1.9 and 5.1) |
+| write_float | 1 | 0.4 (0.4) |
+
+Of the faults, read_buffer_standard_vt_slow took 10.5 minutes (60 column reads, each slow with the planted
+device), periphery_header_polarity_drawn 3.3 and periphery_header_polarity 1.7. model, logic and flow are commands
+and are not in the table. The longest single run was function at fs_cold, 14.6 minutes, which bounds the wall time
+on many cores. Each configuration ended, in minutes from the start of .ci/run: sram16x16 32.4, sram_array 12.9,
+level_down 3.5, periphery_header 3.5, bitcell10t 2.8, write_driver 2.5, row_decoder 2.4 and read_column 1.4. The
+run peaked at 19.1 GB 76 s in, with 16 ngspice runs in flight (sampled every 5 s), and no log printed "time
+reversal".
+
+**CI cost: the levers spent.** The run stays above the 150 CPU-minutes aimed at, by 69. The twenty whole-macro
+transients are 150.7 of the 256.7 summed minutes. What was measured on them, each against the same accesses,
+corners and reads: the digital tile clock (kept; 5,111 to 2,862 points in the march at tt), chgtol (2e-14 kept,
+looser settings read up to 4.8% slow), abstol (the kit's 1e-12 kept, 1e-10 read 4.1% slow), step limits of 5, 10
+and 15 ns, trtol restored to 7, Gear integration, the new truncation-error scheme, 1 ns bridge edges, coupling
+capacitors to ground, the tile buffers left out (-7%, not kept) and runs side by side (no penalty). What is left is
+each access's own edges: about 170 points a read, most of them while the 1.8 V buffers, the level-downs and the
+0.6 V periphery switch, at about 18 ms a Newton iteration for the kit's 20,400 equations. Halving the run would need
+each read to take half the points at the same accuracy, which no setting above gave. Since runs side by side cost
+no more CPU time, a 2-core CI machine would take about 110 minutes for the run of 12b5f64, inside its 120 only
+while nothing is added. The margins and the top cell, at up to 25 CPU-minutes each, would bring it to about 270
+CPU-minutes and 135 minutes on 2 cores, so on such a machine the run would not land without a cheaper whole-macro
+run. ci_cost stays open in signoff/pending with 219.4 CPU-minutes as its best figure.
 
 ## Layout
 
