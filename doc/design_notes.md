@@ -702,7 +702,7 @@ capacitors to ground, the tile buffers left out (-7%, not kept) and runs side by
 each access's own edges: about 170 points a read, most of them while the 1.8 V buffers, the level-downs and the
 0.6 V periphery switch, at about 18 ms a Newton iteration for the kit's 20,400 equations. Halving the run would need
 each read to take half the points at the same accuracy, which no setting above gave. Since runs side by side cost
-no more CPU time, a 2-core CI machine would take about 110 minutes for the run of 12b5f64, inside its 120 only
+no more CPU time, a 2-core CI machine with cores like these would take about 110 minutes for the run of 12b5f64, inside its 120 only
 while nothing is added. The margins and the top cell, at up to 25 CPU-minutes each, would bring it to about 270
 CPU-minutes and 135 minutes on 2 cores, so on such a machine the run would not land without a cheaper whole-macro
 run. ci_cost stays open in signoff/pending with 219.4 CPU-minutes as its best figure.
