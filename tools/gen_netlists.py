@@ -187,7 +187,8 @@ def macro_deck(name):
               f'.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/{name}.vvp"] '
               'delay={driver_delay}',
               "", *supply, "rsupply supply vdd 10", "",
-              "* A loose voltage tolerance and a 20 ns step limit take a third of the Newton iterations. chgtol is",
+              "* vntol = 1e-4 and the 20 ns step limit stay from the looser set that took a third of the Newton",
+              "* iterations of the march at tt, whose current and charge tolerances are now tighter. chgtol is",
               "* 2e-14: with the digital clock nothing else bounds the step, and 1e-13 let the read bit line's",
               "* discharge run 6% slow (march at tt, 91.3 against 86.0 ns with the kit's tolerances and a 2 ns step);",
               "* 4e-14 still read the first read of function and sleep at ss_cold 4.8% and 3.3% slow. abstol is the",
